@@ -1,0 +1,35 @@
+* yelmir channel, four integrations at x = -0.2, 0, 0.2, 0.4
+.include ../ip/yelmir.spice
+.include fixture.spice
+
+Rref_kelvin ref_k ref 0.5
+Ven en_source 0 {vdd}
+
+* reset high for 2 us, then 2 us of integration, 250 kHz
+Vrst rst_source 0 pulse({vdd} 0 2u 1n 1n 2u 4u)
+
+.control
+set num_threads=1
+save v(out)
+
+alterparam x=-0.2
+reset
+tran 2n 16.05u 0 20n
+meas tran out_xm020 find v(out) at=15.999u
+
+alterparam x=0
+reset
+tran 2n 16.05u 0 20n
+meas tran out_x000 find v(out) at=15.999u
+
+alterparam x=0.2
+reset
+tran 2n 16.05u 0 20n
+meas tran out_xp020 find v(out) at=15.999u
+
+alterparam x=0.4
+reset
+tran 2n 16.05u 0 20n
+meas tran out_xp040 find v(out) at=15.999u
+.endc
+.end

@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had only the requirements and the
+plan. They worked cases by hand from the kit's model cards and ran no simulation. Each finding
+below was fixed in the plan, and no limit was eased. The last column names the row of
+``signoff/yelmir.toml`` or the run that covers the case in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PMOS threshold taken as 0.6 V, but pfet_01v8 is 1.05 V at tt and 1.18 V at ss_cold. At
+       ss_cold, 1.62 V, x = +0.4 the Mref gate would sit near 0.10 V with the amplifier's
+       second stage in triode, and the IREF pin near 0.17 V
+     - serious
+     - Every PMOS in the signal path is pfet_01v8_lvt, matched units sized for its mismatch
+       constant. IREF held at 0.35 V or more
+     - ``channel`` and ``nonlinearity`` at ss_cold. The linearity bench prints ``iref_pin_v``
+       and ``gref_v``
+   * - PMOS overdrive is nearly flat over temperature, so ss_hot is not the worst PMOS corner
+     - moderate
+     - Worst corner restated for each stack (PMOS at ss_cold)
+     - as above
+   * - A Tian probe at the REF pin cannot open a loop whose sense and drive are one net
+     - serious
+     - Kelvin pins SENSE_K and REF_K. The probe sits between REF and REF_K
+     - ``phase_margin``
+   * - Start-up slews Mref's gate from VDD, 22 to 28 us against 20 us
+     - serious
+     - While EN is low, Mref's gate is tied to the input diode's gate. The amplifier's tail
+       carries at least 4 uA
+     - ``startup`` at every corner and both span ends
+   * - EN low cannot cut the input diode while the chip's reference draws 100 uA
+     - moderate
+     - The input diode stays biased while EN is low. The transient operating-point fallback is
+       switched off (``optran 1 1 1 0 0 0``), so an unconverged point fails the run
+     - ``startup``, which prints ``en_low_supply_ua``
+   * - A PMOS input pair cannot sit at VCM = 0.9 V in the integrator
+     - serious
+     - NMOS input pair folded into LVT PMOS cascodes
+     - ``channel`` and ``integrator_phase_margin``
+   * - The reset transmission gate is off near 0.9 V at ss_cold
+     - serious
+     - NMOS-only reset switch, Ron of 2 kOhm or less at ss_cold, leakage checked at ff_hot
+     - ``integrator_loop`` prints ``switch_ron_ohm`` at every corner. ``channel`` at ss_cold
+       and ff_hot
+   * - The loop crossing moves about 3x over corners and span, and the first-stage mirror pole
+       was left out. At ff_cold, x = +0.4 the margin is 42 to 48 deg
+     - serious
+     - Crossing set at ff_cold, x = +0.4, at 450 kHz or below. Nulling zero on the REF pole.
+       Mirror pole above 3x the crossing
+     - ``phase_margin`` at ff_cold, x = +0.4
+   * - The offset budget sat at 91 % of the limit, while a 30-sample 3 sigma spreads about 13 %
+     - serious
+     - Design for sigma of 0.0036 or less and a systematic offset under 0.0005
+     - ``offset`` and ``gain_error``, 30 samples
+   * - The noise budget left out the NMOS mirror's flicker noise
+     - moderate
+     - NMOS mirror devices of 1,200 um2 or more, target 73.5 dB
+     - ``noise`` at ss_hot
+   * - OUT must also carry the reset IR step and the low MIM corner, 0.29 to 1.20 V at ss_cold
+     - moderate
+     - Integrator output range 0.27 to 1.23 V with at least 70 dB of gain
+     - ``channel`` at ss_cold
