@@ -15,7 +15,7 @@ Cref ref 0 50p
 Cref_k ref_k 0 50p
 
 * excitation reference, 100 uA drawn out of IREF
-Iiref iref 0 dc 100u
+Iiref iref 0 dc 100u ac 0
 Riref iref 0 10Meg
 Ciref iref 0 1p
 

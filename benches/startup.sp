@@ -2,6 +2,9 @@
 .include ../ip/yelmir.spice
 .include fixture.spice
 
+* Trapezoidal integration rings in the branch currents of the large arm capacitances.
+.option method=gear
+
 Rref_kelvin ref_k ref 0.5
 Vrst rst_source 0 {vdd}
 Ven en_source 0 pwl(0 0 2u 0 2.001u {vdd})

@@ -1,0 +1,65 @@
+Integrator reset loop gain and reset switch resistance
+.include ../ip/integrator_ota.spice
+.include ../ip/reset_switch.spice
+
+* supplies and inputs
+Vdd vdd 0 {vdd}
+Vcm vcm_source 0 0.9
+Rcm vcm_source vcm 1k
+Vrst rst_source 0 {vdd}
+Rrst rst_source rst 1k
+Ven en_source 0 {vdd}
+Ren en_source en 1k
+Ibias 0 ibias 10u
+
+* reset loop with the probe at the OTA output
+Xota vdd 0 sum vcm ota_out en ibias integrator_ota
+Vprobe out ota_out dc 0 ac 1
+Iprobe 0 out dc 0 ac 0
+Xswitch vdd 0 rst sum out reset_switch
+Xcap1 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap2 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap3 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap4 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap5 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap6 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap7 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap8 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap9 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap10 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Cload out 0 2p
+Csum sum 0 3p
+
+* switch resistance at 0.9 V
+Xron vdd 0 rst ron_low ron_high reset_switch
+Vron ron_low 0 0.9
+Iron 0 ron_high 10u
+
+.control
+set num_threads=1
+
+* switch resistance
+op
+let switch_ron_ohm = (v(ron_high) - v(ron_low)) / 10e-6
+print switch_ron_ohm
+
+* voltage injection
+ac dec 10 1k 1G
+set voltage_run = $curplot
+let vx1 = v(out)
+let ip1 = i(vprobe)
+
+* current injection
+alter vprobe acmag = 0
+alter iprobe acmag = 1
+ac dec 10 1k 1G
+let vx2 = v(out)
+let ip2 = i(vprobe)
+
+* loop gain
+let ip1 = {$voltage_run}.ip1
+let vx1 = {$voltage_run}.vx1
+let loopgain = -1/(1 - 1/(2*(ip1*vx2 - vx1*ip2) + vx1 + ip2))
+wrdata integrator_loop.data loopgain
+.endc
+.end

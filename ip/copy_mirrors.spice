@@ -1,0 +1,87 @@
+* Yelmir reference arm, copies and subtraction mirror
+
+.subckt copy_mirrors VDD VSS GREF IREF VCPI VCPC VCP2 VCN EXC10 REF IOUT EN ENB
+
+* Mref
+Xref1 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+Xref2 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+Xref3 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+Xref4 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+Xref5 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+Xref6 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+Xref7 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+Xref8 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+Xref9 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+Xref10 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+
+* Mref cascodes, wells tied to their sources
+Xrefc1 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+Xrefc2 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+Xrefc3 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+Xrefc4 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+Xrefc5 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+Xrefc6 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+Xrefc7 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+Xrefc8 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+Xrefc9 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+Xrefc10 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+
+* Mref outer cascodes
+Xrefo1 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
+Xrefo2 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
+Xrefo3 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
+Xrefo4 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
+Xrefo5 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
+Xrefo6 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
+Xrefo7 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
+Xrefo8 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
+Xrefo9 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
+Xrefo10 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
+
+* arm enable
+Xrefen REF EN oref VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 mV at 140 uA, ss_cold
+
+* Mref/10 into IOUT
+Xrefdiv drefdiv grefdiv VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 1:10 copy
+Xrefdivc IOUT VCPC drefdiv drefdiv sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+
+* subtraction mirror
+* Each matched device is two series segments, since the kit bins stop at
+* L = 20. Two segments give WL = 1,200 um^2 at W/L = 1.3, Vov near 0.25 V.
+Xsin1 nsi EXC10 nmi VSS sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched segment, 10 uA
+Xsin2 nmi EXC10 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched segment, 10 uA
+Xsout1 nso EXC10 nmo VSS sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched segment, 10 uA
+Xsout2 nmo EXC10 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched segment, 10 uA
+Xsinc EXC10 VCN nsi VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, vdsat 0.12 V hot
+Xsoutc IOUT VCN nso VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, vdsat 0.12 V hot
+
+* mirror input clamp
+* The mirror input is held at VSS while EN is low. It would otherwise float up
+* on Mexc/10 leakage and start the mirror fully on at EN rise.
+Xsoff EXC10 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum W, low off leakage
+
+* Mref/10 gate switch
+* The copy unit is turned off at its gate while EN is low. Its LVT cascode alone
+* would still leak about 0.2 uA into SUM at ff_hot.
+Xdivtn grefdiv EN GREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Ron against pull-up leakage
+Xdivtp grefdiv ENB GREF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Ron against pull-up leakage
+Xdivoff grefdiv EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt, leaks under 1 nA hot
+
+* start-up tie of GREF while EN is low
+Xtien GREF ENB IREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 pF settles in 1 us
+Xtiep GREF EN IREF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps at high IREF levels
+
+* wire load estimate
+Cw1 GREF VSS 100f
+Cw2 grefdiv VSS 20f
+Cw3 dref VSS 40f
+Cw4 mref VSS 40f
+Cw5 drefdiv VSS 10f
+Cw6 REF VSS 30f
+Cw7 IOUT VSS 40f
+Cw8 EXC10 VSS 20f
+Cw9 nsi VSS 10f
+Cw10 nso VSS 10f
+Cw11 VCN VSS 30f
+
+.ends copy_mirrors
