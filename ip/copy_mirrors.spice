@@ -58,14 +58,14 @@ Xsoutc IOUT VCN nso VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 
 * mirror input clamp
 * The mirror input is held at VSS while EN is low. It would otherwise float up
 * on Mexc/10 leakage and start the mirror fully on at EN rise.
-Xsoff EXC10 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum W, low off leakage
+Xsoff EXC10 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum W, long L for low leakage
 
 * Mref/10 gate switch
 * The copy unit is turned off at its gate while EN is low. Its LVT cascode alone
 * would still leak about 0.2 uA into SUM at ff_hot.
 Xdivtn grefdiv EN GREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Ron against pull-up leakage
 Xdivtp grefdiv ENB GREF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Ron against pull-up leakage
-Xdivoff grefdiv EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt, leaks under 1 nA hot
+Xdivoff grefdiv EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, leaks under 1 nA hot
 
 * start-up tie of GREF while EN is low
 Xtien GREF ENB IREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 pF settles in 1 us

@@ -26,7 +26,7 @@ Xcpsink VCP2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 
 * and forward-bias its drain to well junction.
 Xcpn VCPC EN VCPI VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, filters the VCPI kick
 Xcpp VCPC ENB VCPI VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xcpn
-Xcpoff VCPC EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ standard Vt, leaks under 1 nA hot
+Xcpoff VCPC EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, leaks under 1 nA hot
 
 * NMOS cascode gate
 Xcnsrc vcnb IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=22 l=20 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ half unit, 5 uA

@@ -1,10 +1,5 @@
 * Yelmir bridge core
 
-.include core_bias.spice
-.include excitation_mirror.spice
-.include copy_mirrors.spice
-.include equipotential_amp.spice
-
 .subckt yelmir_core VDD VSS IREF SENSE SENSE_K REF REF_K IOUT EN IBIAS
 
 Xbias VDD VSS IREF EN ENB VCPI VCPC VCP2 VCN AMPBIAS IBIAS core_bias

@@ -1,0 +1,135 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was designed, with its cause and its fix. The
+figures come from ngspice runs of the block in a development deck at the corner named.
+
+Bridge core
+-----------
+
+Single cascodes on the arms
+   With one cascode on Mexc and Mref, moving SENSE and REF from 0.20 to 0.35 V shifted the arm
+   currents enough to give 2.7 to 4 nA of nonlinearity in IOUT. Outer cascodes, with their
+   gate line VCP2 one res_high_po drop below VCPI, bring that shift down to 0.07 nA.
+
+Cascodes in triode at ff_hot
+   The first bias put the Mref/10 and input cascodes into triode at ff_hot, which gave -7.7 nA
+   of offset and 2.4 nA of nonlinearity. The cascodes are now 176/2, in weak inversion, and the
+   triode top device of the cascode bias is 16 um wide.
+
+Slow start-up with EN at the cascode gates
+   Switching the arm cascode gate line (60 to 90 pF) from a 5 uA bias left IOUT unsettled after
+   40 us. The arms are now cut by series NMOS switches at SENSE and REF, and the two copy
+   cascodes have a small gate line of their own. This departs from the plan, which cut the arms
+   at their cascode gates.
+
+Leakage into SUM while EN is low
+   An LVT copy cascode with its gate at VDD leaked 236 nA into SUM at ff_hot. Pulling the copy
+   drain to VSS instead forward-biased the cascode's drain-to-well junction and drew 12 uA from
+   SUM. The Mref/10 gate is now switched to VDD by a standard-Vt switch, which leaves 5 nA.
+
+Current pulse when EN rises
+   The falling arm drains kicked VCPI below VSS, a fast switch passed the kick to the copy
+   cascode gate, and the Mref/10 cascode's drain-to-well junction conducted 480 uA. A slow
+   0.42/4 switch on that gate brings the pulse down to 31 uA for about 0.3 us.
+
+Duplicate instance name
+   The tenth Mexc unit and the Mexc/10 copy were both named Xexc10, and ngspice stopped with
+   "device already exists". The copies are now Xexcdiv and Xrefdiv.
+
+Inner node named like a port
+   ngspice ignores case, so an inner node iref merged with the port IREF and the input current
+   vanished. The inner nodes are now mexc and mref.
+
+False operating point of the bias alone
+   A deck of core_bias alone converged with IREF at -20 V at several corners, since no junction
+   clamps that node there. The whole core converges at every corner without a nodeset.
+
+Equipotential amplifier
+-----------------------
+
+Input pair well on its common source
+   At ff_hot with 0.20 V inputs the pair sat at VSD 0.11 V against a vdsat of 0.145 V. Its
+   output conductance rose to 20 uS and the offset reached -0.75 mV. The kit's body effect is
+   0.10 to 0.17 V here, not the 0.06 V that the plan assumed. The wells now go to VDD, which
+   costs tail margin at ss_cold (0.24 V is left).
+
+Second stage at another current density than the load
+   A 100/1 second stage against a 20/20 load let X and D1 settle 0.10 to 0.16 V apart, which
+   gave 0.5 to 5.4 mV of systematic offset. The second stage now runs at the load's current
+   density (265/4), and the systematic offset is within 30 uV at every corner.
+
+Mirror load at W/L = 2
+   The pair's VSD was only 0.20 V at ff_hot, so the gain fell to 74 dB and the CMRR to 51 dB.
+   The load is now at W/L = 6, with VGS 0.41 V at ff_hot.
+
+Miller capacitor of 1.8 pF
+   The loop crossed at 1.1 to 1.9 MHz, beyond the REF pole, and was unstable. Cc is now 65 pF
+   of MIM, which puts the crossing at 434 kHz at ff_cold, x = +0.4.
+
+Nulling resistor too small
+   With 5.5 to 6.6 kOhm the zero sat above the REF pole, and the cold corners at x = +0.4 had
+   47 to 48 deg of margin. 7.1 kOhm with the 65 pF places the zero on that pole.
+
+Trapezoidal integration in start-up
+   Branch currents of the arm capacitances alternated by about 12 uA between time steps, so
+   IOUT read wrong. The transient benches use ``method=gear``.
+
+Integrator
+----------
+
+Low gain at OUT = 1.23 V
+   A plain folded cascode with LVT fold sources reached only 59 to 61 dB at 125 C and 1.62 V.
+   The sources carried pair plus branch current at VSD 0.19 V, where their Early voltage is
+   about 1.5 V. PMOS bleed sources below NMOS pair cascodes now supply most of the pair
+   current, so the fold nodes carry only 9 uA, and the fold sources are pfet_01v8.
+
+Phase margin of 7 to 17 deg with reset closed
+   Long weak-inversion cascode and mirror devices put the non-dominant poles at 5 to 20 MHz.
+   The cascode went to L = 2, the output mirror to 40/1, and a 16.5 pF MIM shunt from the
+   inverting input to VSS lowers the feedback factor to about 0.45. The margin is now 66.6 deg
+   or more. A 10 to 15 pF capacitor on OUT instead gave only 50 to 57 deg at the ss corners and
+   pulled SUM further down at reset.
+
+Fold-source reference cascode in triode
+   With an LVT fold reference the replica cascode had 0.04 V of VSD at ff_hot. The fold
+   sources and their reference are pfet_01v8.
+
+Bias mirror ratio 10 % off
+   Mirror devices 4 um wide fell in another width bin of the kit than the 8 um diode and gave
+   4.5 uA instead of 5 uA. Every mirror device is now at least 7 um wide.
+
+Bleed sources at L = 1
+   Their current rose with VDD by channel-length modulation at VSD 1.4 V, starved the pair
+   cascodes, and the mid-range gain fell to 70 dB at ff_cold. The bleeds are now at L = 2.
+
+Output mirror at L = 0.5
+   The gain at OUT = 0.27 V fell to 63 dB. The devices are now 40/1.
+
+Output mirror drain set too high
+   At 0.16 V the resistor-high corner left 0.07 V on the cascode at OUT = 0.27 V (70.5 dB).
+   The resistor now sets 0.145 V.
+
+Floating SUM at the start of a transient
+   With RST low at t = 0 SUM has no DC path, and only the transient operating-point fallback
+   found a point. Every testbench now starts with RST high, and the fallback is switched off.
+
+Known thin margins
+------------------
+
+These hold every row today but are the first places to look when the corners are closed. The
+figures are from development decks of each block, except the noise, which is the whole run
+named in the README.
+
+- The Mref/10 unit and its cascode share 0.70 V from VDD to SUM. At ff_hot the unit's
+  saturation voltage is 0.45 to 0.52 V, so the cascode keeps only 11 to 31 mV of margin there
+  instead of 50 mV. A wider unit would lower it but doubles the amplifier's load.
+- The amplifier's white noise is about 45 nV/rtHz at 125 C against the 30 nV/rtHz that the
+  noise budget assumed, two thirds of it from the NMOS mirror load. The noise row is met with
+  0.65 dB to spare at ss_hot.
+- About 5 nA leaks into SUM at ff_hot while EN is low, which matters once a second core shares
+  SUM.
+- The integrator's output branch can sink about 6.4 uA at ss_cold. A second core that brings
+  the sum to 8 uA needs more output current, which costs gain at OUT = 0.27 V.
+- The integrator's own noise has not been simulated. Its inverting-input shunt doubles the
+  OTA's high-frequency noise gain.

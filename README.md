@@ -31,7 +31,29 @@ OUT = 0.9 V − (2 us / 15 pF)·IOUT at the end of each integration, from 1.17 V
 
 ## Results
 
-RESULTS
+Every figure below comes from one whole run, `signoff run signoff/yelmir.toml` on 2026-12-24,
+on the schematic netlists (the core is not drawn yet), and was copied from the table that the
+run wrote to `build/signoff/yelmir/spec/table.md`. Worst is the worst figure over the corners,
+span ends and mismatch samples that the row asks for. The model rows are not measured yet, and
+`signoff/pending` lists them with every other part not built yet, so the run ends in SIGNOFF
+OPEN.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span, typical | at most 0.3 | 0.005766 | % | tt | 0.005766 | 0.005766 | met on the schematic |
+| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span | at most 0.3 | 0.023847 | % | ff_hot | 0.005766 | 0.023847 | met on the schematic |
+| End-point nonlinearity of the output current at SUM, reset closed, % of span | at most 0.1 | 0.041085 | % | ff_hot | 0.014457 | 0.041085 | met on the schematic |
+| Offset referred to x, before trim, mean and 3 sigma | at least -0.015, at most 0.015 | 0.0080554 |  | tt, 3sigma of 30 samples | -0.0077518 | 0.0080554 | met on the schematic |
+| Gain error of the output current, before trim, mean and 3 sigma | at least -1.5, at most 1.5 | 0.34165 | % | tt, 3sigma of 30 samples | -0.095518 | 0.34165 | met on the schematic |
+| Equipotential loop phase margin at both span ends | at least 50 | 59.358 | deg | ss_cold x=0.4 | 59.358 | 85.866 | met on the schematic |
+| Span over rms output current noise, 10 Hz to 250 kHz, sinc-weighted 2 us integration, .noise estimate | at least 72 | 72.648 | dB | ss_hot | 72.648 | 72.648 | met on the schematic |
+| Supply current including the Iref mirror, 1.8 V, 27 C, x = +0.4, each process | at most 1.1 | 0.55846 | mA | ff_cold temp=27 vdd=1.8 x=0.4 | 0.55632 | 0.55846 | met on the schematic |
+| Integrator OTA phase margin with reset closed | at least 50 | 66.635 | deg | ss_cold | 66.635 | 73.649 | met |
+| Settling of the output current to 0.1 % of span after EN rises | at most 20 | 12.255 | us | ff_hot x=-0.2 | 4.3195 | 12.255 | met on the schematic |
+| Model against transistors on the four integrator outputs, % of span | at most 0.2 |  | % |  |  |  | not measured |
+| Dynamic range on the model | at least 80 |  | dB |  |  |  | not measured (stretch) |
+| End-point nonlinearity, stretch goal | at most 0.05 | 0.041085 | % | ff_hot | 0.014457 | 0.041085 | met on the schematic (stretch) |
+| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span, hot die with low MIM | at most 0.3 | 0.019229 | % | ff_cold temp=125 vdd=1.62 | 0.0033794 | 0.019229 | met on the schematic |
 
 ## Commands
 
