@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the first cut was designed, with its cause and its fix. The
-figures come from ngspice runs of the block in a development deck at the corner named.
+figures come from ngspice runs of the block alone at the corner named, in development decks
+that are not kept in the project. The project's own figures are those of ``signoff run``.
 
 Bridge core
 -----------
@@ -118,8 +119,8 @@ Known thin margins
 ------------------
 
 These hold every row today but are the first places to look when the corners are closed. The
-figures are from development decks of each block, except the noise, which is the whole run
-named in the README.
+figures are from the development decks of each block, except the noise margin, which is from
+the whole run named in the README.
 
 - The Mref/10 unit and its cascode share 0.70 V from VDD to SUM. At ff_hot the unit's
   saturation voltage is 0.45 to 0.52 V, so the cascode keeps only 11 to 31 mV of margin there

@@ -68,7 +68,8 @@ below was fixed in the plan, and no limit was eased. The last column names the r
      - Integrator output range 0.27 to 1.23 V with at least 70 dB of gain
      - ``channel`` at ss_cold
 
-A second reading of the plan added two cases, each checked here by simulation.
+A second reading of the plan added two cases. Both held for the plan, and each is now covered
+by a row of the whole run.
 
 .. list-table::
    :header-rows: 1
@@ -79,14 +80,15 @@ A second reading of the plan added two cases, each checked here by simulation.
      - Fix
      - Covered by
    * - A hot die with the low MIM corner is never run. At 125 C, cap low, x = +0.4, OUT must
-       reach about 0.31 V while each NMOS in the output stack needs more than 4kT/q of
+       reach about 0.31 V (0.309 V at ss in the whole run) while each NMOS in the output stack needs more than 4kT/q of
        saturation voltage
      - moderate
      - The output stage is sized for 0.27 V at 125 C, and the channel runs at ss and ff,
        1.62 V, 125 C with the low passives as a project row
      - ``channel_hot_cap_low``
    * - The Kelvin pins carried no capacitance in the benches, so the REF pole sat at 1.1 MHz
-       instead of about 0.6 MHz and the loop looked about 11 deg better than it is
+       instead of about 0.6 MHz, and the reading estimated that the loop looked about 11 deg better
+       than it is at ff_cold, x = +0.4
      - serious
      - Every bench puts 50 pF on each of the four sensor pins, and the nulling zero and the
        crossing are placed for the 0.6 MHz pole
