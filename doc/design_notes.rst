@@ -115,6 +115,18 @@ Floating SUM at the start of a transient
    With RST low at t = 0 SUM has no DC path, and only the transient operating-point fallback
    found a point. Every testbench now starts with RST high, and the fallback is switched off.
 
+Testbenches
+-----------
+
+Noise input source without an AC value
+   ``.noise`` stopped with "ac input not found", since the Iref source had only a DC value.
+   The fixture now gives it ``ac 0``, which leaves the loop and AC benches unchanged.
+
+CI verdict read too strictly
+   ``.ci/run`` compared the last line with "SIGNOFF OPEN" alone, but the line goes on with the
+   design's name, so a good run failed CI. The check now matches the verdict word and what
+   follows it.
+
 Known thin margins
 ------------------
 
