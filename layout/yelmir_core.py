@@ -57,6 +57,7 @@ TRACK = 0.40
 TRACK_PITCH = 0.80
 COLUMN = 0.60
 COLUMN_PITCH = 1.20
+RING_SPACE = 1.2
 
 
 def snap(value):
@@ -306,9 +307,14 @@ def draw_res(canvas, device, x0, y0):
     return Placed(poly_x2 + 0.2 + margin - x0, 0, 2 * margin, stubs)
 
 
+def plates(device):
+    """The capm (top) plate's net, then the met3 (bottom) plate's."""
+    top_net, bottom_net = device.nets[:2]
+    return top_net, bottom_net
+
+
 def draw_mim(canvas, device, x0, y0, columns):
     """cap_mim_m3_1 units on one met3 bottom plate, their capm plates joined by one met4 sheet."""
-    top_net, bottom_net = device.nets[:2]
     side = device.params["w"]
     units = int(device.params.get("m", 1))
     rows = -(-units // columns)
@@ -326,7 +332,7 @@ def draw_mim(canvas, device, x0, y0, columns):
     height = 2 * plate + rows * pitch - 0.84
     canvas.box(MET3, x0, y0, x0 + width, y0 + height)
     canvas.box(MET4, x0 + plate + 0.195, y0 + plate + 0.195, x0 + width - plate - 0.195, y0 + height - plate - 0.195)
-    return width, height, top_net, bottom_net
+    return width, height
 
 
 # floorplan and routing
@@ -342,20 +348,24 @@ class Slot:
 class Row:
     slots: list
     gap: float = 1.4
+    group: str = ""
 
 
 def draw_rows(canvas, devices, rows, x0):
-    """Places the rows bottom up, each between a gate channel below and a drain channel above."""
-    y = 0.0
+    """Places the rows bottom up, each between a gate channel below and a drain channel above.
+
+    Rows of one group share a substrate-tie ring around them and their channels.
+    """
+    y = RING_SPACE
     channels = []
     drawn = set()
+    groups = []
     for row in rows:
-        below = [slot for slot in row.slots]
-        gate_nets = set()
-        for slot in below:
-            device = devices[slot.device]
-            if device.kind.startswith(("pfet", "nfet")):
-                gate_nets.add(device.nets[1])
+        if not groups or groups[-1][0] != row.group:
+            if groups:
+                y += 2 * RING_SPACE
+            groups.append([row.group, y - RING_SPACE, y, x0])
+        gate_nets = {devices[slot.device].nets[1] for slot in row.slots if devices[slot.device].kind.startswith(("pfet", "nfet"))}
         gate_height = (len(gate_nets) + 1) * TRACK_PITCH + 1.0
         base = y + gate_height
         x = x0
@@ -385,7 +395,30 @@ def draw_rows(canvas, devices, rows, x0):
         up_nets = {stub.net for stub in up_stubs}
         channels.append(Channel(top + 0.6, up_stubs, up=True))
         y = top + 0.6 + (len(up_nets) + 1) * TRACK_PITCH + 0.6
-    return channels, drawn, y
+        groups[-1][2] = y
+        groups[-1][3] = max(groups[-1][3], x)
+    rings = [(x0 - RING_SPACE, low, right + RING_SPACE, high + RING_SPACE) for _, low, high, right in groups]
+    return channels, drawn, y + RING_SPACE, rings
+
+
+def draw_ring(canvas, x1, y1, x2, y2):
+    """p-tap ring with licon and li only, so that met1 stubs and met2 tracks pass over it."""
+    half = TAP_WIDTH / 2
+    sides = [(x1, y1, x2, y1 + TAP_WIDTH), (x1, y2 - TAP_WIDTH, x2, y2),
+             (x1, y1, x1 + TAP_WIDTH, y2), (x2 - TAP_WIDTH, y1, x2, y2)]
+    for sx1, sy1, sx2, sy2 in sides:
+        canvas.box(TAP, sx1, sy1, sx2, sy2)
+        canvas.box(PSDM, sx1 - IMPLANT, sy1 - IMPLANT, sx2 + IMPLANT, sy2 + IMPLANT)
+        canvas.box(LI, sx1 + half - CONTACT / 2, sy1 + half - CONTACT / 2, sx2 - half + CONTACT / 2, sy2 - half + CONTACT / 2)
+        horizontal = sx2 - sx1 > sy2 - sy1
+        length = (sx2 - sx1) if horizontal else (sy2 - sy1)
+        count = int((length - 2.0) / 1.0)
+        for index in range(count + 1):
+            along = 1.0 + index * (length - 2.0) / max(count, 1)
+            if horizontal:
+                canvas.square(LICON, sx1 + along, sy1 + half, CONTACT)
+            else:
+                canvas.square(LICON, sx1 + half, sy1 + along, CONTACT)
 
 
 @dataclass
@@ -448,8 +481,8 @@ def dummy(devices, like):
 
 def floorplan(devices):
     """Rows from the bottom: NMOS, the amplifier's PMOS, the arm cascodes, then the unit array."""
-    def row(names, height, gap=1.4):
-        return Row([fit(devices[name], height) for name in names], gap)
+    def row(names, height, group, gap=1.4):
+        return Row([fit(devices[name], height) for name in names], gap, group)
 
     exc = [f"xexc.xexc{index}" for index in range(1, 11)]
     inp = [f"xexc.xin{index}" for index in range(1, 11)]
@@ -468,22 +501,22 @@ def floorplan(devices):
 
     rows = [
         row(["xcopy.xsin1", "xcopy.xsout1", "xamp.xn3a", "xamp.xn4a", "xcopy.xsinc", "xcopy.xsoutc", "xcopy.xsoff",
-             "xexc.xexcen", "xcopy.xrefen", "xcopy.xdivtn", "xcopy.xtien", "xamp.xnen"], 44, 0.6),
-        row(["xcopy.xsout2", "xcopy.xsin2", "xamp.xn4b", "xamp.xn3b", "xamp.xn5"], 44, 0.6),
+             "xexc.xexcen", "xcopy.xrefen", "xcopy.xdivtn", "xcopy.xtien", "xamp.xnen"], 44, "nmos", 0.6),
+        row(["xcopy.xsout2", "xcopy.xsin2", "xamp.xn4b", "xamp.xn3b", "xamp.xn5"], 44, "nmos", 0.6),
         row(["xbias.xnref", "xbias.xcpsink", "xbias.xab", "xbias.xabsw", "xbias.xcnrep", "xbias.xcntop1", "xbias.xcntop2",
-             "xbias.xcnn", "xbias.xcnoff", "xbias.xcpn", "xbias.xinvn", "xbias.xcpres", "xamp.xrz"], 44, 0.6),
-        row(["xamp.xp1a", "xamp.xp2a"], 44),
-        row(["xamp.xp2b", "xamp.xp1b"], 44),
+             "xbias.xcnn", "xbias.xcnoff", "xbias.xcpn", "xbias.xinvn", "xbias.xcpres", "xamp.xrz"], 44, "nmos", 0.6),
+        row(["xamp.xp1a", "xamp.xp2a"], 44, "pair"),
+        row(["xamp.xp2b", "xamp.xp1b"], 44, "pair"),
         row(["xamp.xpb", "xamp.xpt", "xamp.xp6", "xamp.xpen", "xbias.xinvp", "xbias.xcpp", "xbias.xcpoff", "xbias.xcnp",
-             "xcopy.xdivtp", "xcopy.xdivoff", "xcopy.xtiep", "xbias.xnrefp", "xbias.xcnsrc", "xbias.xcptop", "xbias.xcprep"], 44),
+             "xcopy.xdivtp", "xcopy.xdivoff", "xcopy.xtiep", "xbias.xnrefp", "xbias.xcnsrc", "xbias.xcptop", "xbias.xcprep"], 44, "bias"),
         row([name.replace("xexc.xexc", "xexc.xexco").replace("xcopy.xref", "xcopy.xrefo")
-             for column in columns for name in column if name in exc + ref], 88),
-        row([cascode[name] for column in columns for name in column], 88),
+             for column in columns for name in column if name in exc + ref], 88, "cascodes"),
+        row([cascode[name] for column in columns for name in column], 88, "cascodes"),
     ]
     for line in array:
         units = [line[0]] + line + [line[-1]]
         names = [dummy(devices, units[0])] + line + [dummy(devices, units[0])]
-        rows.append(row(names, 44))
+        rows.append(row(names, 44, "units"))
     return rows
 
 
@@ -495,21 +528,21 @@ def build(out=None, devices=None, rows=None, name="yelmir_core", ports=PORTS):
     port_nets = {port.lower() for port in ports}
 
     # nets that leave their channel get a met3 column, the MIM's plates the two nearest the rows
-    channels, _, height = draw_rows(Canvas(name), devices, rows, 0.0)
+    channels, _, height, _ = draw_rows(Canvas(name), devices, rows, 0.0)
     appearances = {}
     for channel in channels:
         for net in {stub.net for stub in channel.stubs}:
             appearances[net] = appearances.get(net, 0) + 1
-    plates = [net for capacitor in capacitors for net in capacitor.nets[:2]]
-    spine = sorted(net for net in appearances if (appearances[net] > 1 or net in port_nets) and net not in plates) + plates
+    plate_nets = [net for capacitor in capacitors for net in plates(capacitor)]
+    spine = sorted(net for net in appearances if (appearances[net] > 1 or net in port_nets) and net not in plate_nets)
     columns = {}
     x = -1.0
-    for net in reversed(spine):
+    for net in reversed(spine + plate_nets):
         columns[net] = x
-        x -= 2.0 if net in plates else COLUMN_PITCH
+        x -= 2.0 if net in plate_nets else COLUMN_PITCH
 
     canvas = Canvas(name)
-    channels, drawn, height = draw_rows(canvas, devices, rows, 0.0)
+    channels, drawn, height, rings = draw_rows(canvas, devices, rows, 0.0)
     missing = sorted(schematic - drawn - {capacitor.name for capacitor in capacitors})
     if missing:
         raise ValueError(f"devices not placed: {', '.join(missing)}")
@@ -520,13 +553,24 @@ def build(out=None, devices=None, rows=None, name="yelmir_core", ports=PORTS):
     # Miller capacitor over the unit array
     extra = {}
     for capacitor in capacitors:
-        width, tall, top_net, bottom_net = draw_mim(canvas, capacitor, 1.5, height - 200.0, 6)
+        top_net, bottom_net = plates(capacitor)
+        width, tall = draw_mim(canvas, capacitor, 1.5, height - 200.0, 6)
         y = height - 200.0 + tall / 2
         canvas.box(MET3, columns[bottom_net] - COLUMN / 2, y - 1.0, 2.0, y + 1.0)
         canvas.box(MET4, columns[top_net] - 0.5, y - 5.0, 3.0, y - 3.0)
         canvas.square(VIA3, columns[top_net], y - 4.0, 0.2)
         extra.setdefault(bottom_net, []).append(y)
         extra.setdefault(top_net, []).append(y - 4.0)
+    # substrate-tie rings, each strapped to VSS at its lower left corner
+    for x1, y1, x2, y2 in rings:
+        draw_ring(canvas, x1, y1, x2, y2)
+        x, y = x1 + TAP_WIDTH / 2, y1 + TAP_WIDTH / 2
+        canvas.square(MCON, x, y, CONTACT)
+        canvas.box(MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        canvas.square(VIA1, x, y, VIA)
+        canvas.box(MET2, columns["vss"] - 0.3, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+        canvas.square(VIA2, columns["vss"], y, 0.2)
+        extra.setdefault("vss", []).append(y)
     draw_columns(canvas, channels, columns, port_nets, extra)
     if out:
         canvas.write(out)
