@@ -550,12 +550,16 @@ def build(out=None, devices=None, rows=None, name="yelmir_core", ports=PORTS):
         channel.assign()
     route(canvas, channels, columns)
 
-    # Miller capacitor over the unit array
+    # Miller capacitor over the unit array, the last group
     extra = {}
     for capacitor in capacitors:
         top_net, bottom_net = plates(capacitor)
-        width, tall = draw_mim(canvas, capacitor, 1.5, height - 200.0, 6)
-        y = height - 200.0 + tall / 2
+        x1, y1, x2, y2 = rings[-1]
+        pitch = capacitor.params["w"] + 0.84
+        across = min(int(capacitor.params.get("m", 1)), int((x2 - 3.0) / pitch))
+        tall = 0.4 + -(-int(capacitor.params.get("m", 1)) // across) * pitch - 0.84
+        width, tall = draw_mim(canvas, capacitor, 1.5, (y1 + y2 - tall) / 2, across)
+        y = (y1 + y2) / 2
         canvas.box(MET3, columns[bottom_net] - COLUMN / 2, y - 1.0, 2.0, y + 1.0)
         canvas.box(MET4, columns[top_net] - 0.5, y - 5.0, 3.0, y - 3.0)
         canvas.square(VIA3, columns[top_net], y - 4.0, 0.2)
