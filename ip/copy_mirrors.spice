@@ -47,13 +47,15 @@ Xrefdivc IOUT VCPC drefdiv drefdiv sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.0
 
 * subtraction mirror
 * Each matched device is two series segments, since the kit bins stop at
-* L = 20. Two segments give WL = 1,200 um^2 at W/L = 1.3, Vov near 0.25 V.
-Xsin1 nsi EXC10 nmi VSS sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched segment, 10 uA
-Xsin2 nmi EXC10 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched segment, 10 uA
-Xsout1 nso EXC10 nmo VSS sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched segment, 10 uA
-Xsout2 nmo EXC10 VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matched segment, 10 uA
-Xsinc EXC10 VCN nsi VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, vdsat 0.12 V hot
-Xsoutc IOUT VCN nso VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ cascode, vdsat 0.12 V hot
+* L = 20. LVT segments run at a lower gm/Id than standard ones for the same
+* input voltage, so they make less white noise, and their flicker noise is
+* lower too (noia 9e41, ef 1.2 against 2.5e42, 0.84).
+Xsin1 nsi EXC10 nmi VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched segment, W/L 0.6 a side, gm/Id 5.8 at ss_hot
+Xsin2 nmi EXC10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched segment, W/L 0.6 a side, gm/Id 5.8 at ss_hot
+Xsout1 nso EXC10 nmo VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched segment, W/L 0.6 a side, gm/Id 5.8 at ss_hot
+Xsout2 nmo EXC10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=20 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matched segment, W/L 0.6 a side, gm/Id 5.8 at ss_hot
+Xsinc EXC10 VCN nsi VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for low VGS, segments keep 80 mV at ff_cold
+Xsoutc IOUT VCN nso VSS sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ wide for low VGS, segments keep 80 mV at ff_cold
 
 * mirror input clamp
 * The mirror input is held at VSS while EN is low. It would otherwise float up
