@@ -3,7 +3,9 @@ Design notes
 
 Each entry is a failure met while the first cut was designed, with its cause and its fix. The
 figures come from ngspice runs of the block alone at the corner named, in development decks
-that are not kept in the project. The project's own figures are those of ``signoff run``.
+that are not kept in the project. Entries that name a bench come from
+``signoff sim signoff/yelmir.toml BENCH --corner CORNER`` on the schematic, with ``--samples 0``
+unless a mismatch figure is given. The project's own figures are those of ``signoff run``.
 
 Bridge core
 -----------
@@ -46,6 +48,25 @@ False operating point of the bias alone
    A deck of core_bias alone converged with IREF at -20 V at several corners, since no junction
    clamps that node there. The whole core converges at every corner without a nodeset.
 
+Subtraction mirror at high gm/Id
+   The four standard-Vt segments of 40/15 made 43 % of the output noise power at ss_hot, and
+   most of it was white (noise bench at ss_hot). The mirror input cannot rise much, since
+   the Mexc/10 cascode above it needs the room, so a lower gm/Id needs a lower threshold. The
+   segments are now LVT at 24/20, which cuts their share from 0.85 to 0.48 nA^2 of weighted
+   noise and leaves the offset spread as it was (3 sigma of 0.0079 against 0.0081, linearity
+   bench at tt with 30 samples). This departs from the plan's standard-Vt devices of
+   1,200 um^2.
+
+Subtraction mirror segments near triode
+   With LVT segments under the 20/2 cascodes, the upper segments kept only 53 to 57 mV of
+   margin at ff_cold, where the cascode gate line VCN sits lowest. The cascodes are now 80/2,
+   whose lower VGS lifts the segment drains, and the upper segments keep 80 mV.
+
+Subtraction mirror input too high
+   Segments of 20/20 raised the mirror input to 0.84 V at ff_hot and left the Mexc/10 cascode
+   69 mV of margin instead of 153 mV. Segments of 24/20 keep 115 mV there, with the input at
+   0.79 V at ff_hot and 0.83 V at ss_hot.
+
 Equipotential amplifier
 -----------------------
 
@@ -53,24 +74,55 @@ Input pair well on its common source
    At ff_hot with 0.20 V inputs the pair sat at VSD 0.11 V against a vdsat of 0.145 V. Its
    output conductance rose to 20 uS and the offset reached -0.75 mV. The kit's body effect is
    0.10 to 0.17 V here, not the 0.06 V that the plan assumed. The wells now go to VDD, which
-   costs tail margin at ss_cold (0.24 V is left).
+   costs tail margin at ss_cold (0.22 V is left).
 
 Second stage at another current density than the load
    A 100/1 second stage against a 20/20 load let X and D1 settle 0.10 to 0.16 V apart, which
    gave 0.5 to 5.4 mV of systematic offset. The second stage now runs at the load's current
-   density (265/4), and the systematic offset is within 30 uV at every corner.
+   density (188/4 with the 14 uA tail), and the systematic offset is within 30 uV at every
+   corner.
 
 Mirror load at W/L = 2
    The pair's VSD was only 0.20 V at ff_hot, so the gain fell to 74 dB and the CMRR to 51 dB.
-   The load is now at W/L = 6, with VGS 0.41 V at ff_hot.
+   The load is now at W/L = 6, with VGS 0.43 V at ff_hot.
 
 Miller capacitor of 1.8 pF
-   The loop crossed at 1.1 to 1.9 MHz, beyond the REF pole, and was unstable. Cc is now 65 pF
-   of MIM, which puts the crossing at 434 kHz at ff_cold, x = +0.4.
+   The loop crossed at 1.1 to 1.9 MHz, beyond the REF pole, and was unstable. Cc went to 65 pF
+   of MIM, which put the crossing at 434 kHz at ff_cold, x = +0.4.
 
 Nulling resistor too small
    With 5.5 to 6.6 kOhm the zero sat above the REF pole, and the cold corners at x = +0.4 had
-   47 to 48 deg of margin. 7.1 kOhm with the 65 pF places the zero on that pole.
+   47 to 48 deg of margin. 7.1 kOhm with the 65 pF placed the zero on that pole.
+
+Narrower mirror load
+   Load units 12 to 25 um wide instead of 37.5, with XN5 scaled so that X stays on D1, lowered
+   the load's own noise but cost 0.05 to 0.3 dB of the noise row (noise bench at ss_hot). XN5
+   then runs at a lower gm/Id, and near the loop crossing the bias current noise that XP6
+   copies from core_bias reaches the Mref gate as its current over gm5. The load stays in weak
+   inversion, and the amplifier's share is cut with a larger Cc instead.
+
+Load narrowed alone
+   Load units of 6/12.5 without a smaller XN5 lifted D1 to 0.59 V at ff_hot. The D1 side of the
+   pair went into triode (VSD 0.12 V against a vdsat of 0.14 V), which gave 1.8 % nonlinearity
+   and an offset of 0.020 (linearity bench at ff_hot). The pair's headroom at ff_hot caps the
+   load's VGS near 0.5 V.
+
+Standard-Vt second stage
+   An nfet_01v8 XN5 in weak inversion over a 12 um LVT load keeps gm/Id high in the second
+   stage, but the two thresholds drift apart with temperature. X sat from 36 mV below to 20 mV
+   above D1 over the corners, which gave up to 0.0014 of offset, -0.37 % gain error and
+   0.066 % nonlinearity at ff_hot (linearity bench). XN5 stays LVT at the load's current density.
+
+Filter on the second-stage gate
+   A 400 kOhm res_high_po from IBIAS to the XP6 gate kept most of the bias noise out and gained
+   0.2 dB at ss_hot, but XP6 then came up with that RC after EN rose. Start-up took 22 to 24 us
+   at ss_hot and ff_hot (startup bench), so the filter was dropped.
+
+Larger Miller capacitor
+   With Cc at 49 units, the tail at 13 uA and the 7.1 kOhm nulling resistor, start-up at ff_hot,
+   x = -0.2 went from 12.3 to 15.2 us (startup bench). The resistor is now 6.4 kOhm and the tail
+   14 uA, which gives 13.9 us there, a least phase margin of 64.7 deg at ss_cold, x = +0.4, and
+   438 kHz at ff_cold, x = +0.4 (loop bench at each corner).
 
 Trapezoidal integration in start-up
    Branch currents of the arm capacitances alternated by about 12 uA between time steps, so
@@ -131,15 +183,18 @@ Known thin margins
 ------------------
 
 These hold every row today but are the first places to look when the corners are closed. The
-figures are from the development decks of each block, except the noise margin, which is from
-the whole run named in the README.
+figures are from the development decks of each block, except those that name a bench.
 
 - The Mref/10 unit and its cascode share 0.70 V from VDD to SUM. At ff_hot the unit's
   saturation voltage is 0.45 to 0.52 V, so the cascode keeps only 11 to 31 mV of margin there
   instead of 50 mV. A wider unit would lower it but doubles the amplifier's load.
-- The amplifier's white noise is about 45 nV/rtHz at 125 C against the 30 nV/rtHz that the
-  noise budget assumed, two thirds of it from the NMOS mirror load. The noise row is met with
-  0.65 dB to spare at ss_hot.
+- The amplifier's white noise is about 40 nV/rtHz at 125 C against the 30 nV/rtHz that the
+  noise budget assumed, 34 nV/rtHz of it from the NMOS mirror load (.noise of the noise bench
+  at ss_hot, 10 kHz). A narrower load only helps once the bias current of XP6 is quieter,
+  since about 8 % of the output noise power comes from Xnref and Xab in core_bias through XP6.
+  The noise row is met with 1.9 dB to spare at ss_hot (73.90 dB, noise bench at ss_hot).
+- The subtraction mirror input reaches 0.83 V at ss_hot, which leaves the Mexc/10 cascode
+  115 mV of margin at ff_hot. A lower VCPC for the copy cascodes takes from that margin.
 - About 5 nA leaks into SUM at ff_hot while EN is low, which matters once a second core shares
   SUM.
 - The integrator's output branch can sink about 6.4 uA at ss_cold. A second core that brings
