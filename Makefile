@@ -6,7 +6,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/yelmir.toml
 
-.PHONY: all env channel test pytest signoff clean
+.PHONY: all env channel margins test pytest signoff clean
 
 all: test
 
@@ -20,6 +20,10 @@ $(VENV)/ready: requirements.txt
 # main function: the whole channel at typical, four outputs and their line error
 channel: env
 	signoff sim $(CONFIG) channel --corner tt
+
+# saturation margin of every signal-path transistor, five corners and both span ends
+margins: env
+	$(PYTHON) -m yelmir.margins -j 2
 
 pytest: env
 	$(PYTHON) -m pytest -q tests

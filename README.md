@@ -64,9 +64,10 @@ off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pendin
 | Command | What it does |
 |---|---|
 | `make channel` | Runs the whole channel at the typical corner and prints the four outputs (`out_xm020` to `out_xp040`, volts) and `line_error_pct` |
+| `make margins` | Simulates the whole channel at every corner and both span ends, and writes the least saturation margin of every signal-path transistor to `doc/margins.rst`. It fails when a run fails or a device keeps less than 50 mV |
 | `make test` | Runs the measurement tests and then `signoff run signoff/yelmir.toml`, as CI does |
 
-Both build a Python environment in `build/venv` from `requirements.txt` first. ngspice 45,
+Each builds a Python environment in `build/venv` from `requirements.txt` first. ngspice 45,
 `signoff` and the SKY130 kit under `PDK_ROOT` must be on the machine.
 
 ## Layout of the project
@@ -75,7 +76,7 @@ Both build a Python environment in `build/venv` from `requirements.txt` first. n
 |---|---|
 | `ip/` | Hand-written SPICE subcircuits, one block a file, with `yelmir.spice` as the top level |
 | `benches/` | ngspice testbenches, one for each bench of `signoff/yelmir.toml`, and their shared fixture |
-| `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches |
+| `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches, and `margins.py` behind `make margins` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | Design review and design notes |
+| `doc/` | Design review, design notes and the saturation margins that `make margins` records |
