@@ -3,7 +3,8 @@ Design notes
 
 Each entry is a failure met while the first cut was designed, with its cause and its fix. The
 figures come from ngspice runs of the block alone at the corner named, in development decks
-that are not kept in the project. The project's own figures are those of ``signoff run``.
+that are not kept in the project, except where an entry names a whole-channel run of
+``signoff sim`` or ``make margins``. The project's own figures are those of ``signoff run``.
 
 Bridge core
 -----------
@@ -37,6 +38,35 @@ Current pulse when EN rises
 Duplicate instance name
    The tenth Mexc unit and the Mexc/10 copy were both named Xexc10, and ngspice stopped with
    "device already exists". The copies are now Xexcdiv and Xrefdiv.
+
+Mref/10 cascode out of saturation at ff_hot
+   The Mref/10 unit and its cascode share VDD - SUM, 0.71 V at 1.62 V. At ff_hot and 14 uA the
+   44/20 unit needed 0.52 V of vdsat and the 176/2 cascode 0.13 V, so no cascode bias could
+   give both 50 mV, and the cascode kept 8 mV at x = -0.2 (``make margins``, ff_hot). Wider
+   units alone cost noise and loop margin (see below). The units are now 50/17.6, with the
+   same gate area, and every arm and copy cascode is 352/2, which lowers its vdsat by about
+   25 mV. The stack now keeps 68 mV on both the unit and the cascode at ff_hot.
+
+Input cascodes squeezed by the Mref units
+   With one cascode gate line, the input cascode above the 10 uA units wanted VCPI high and
+   the Mref units at 14 uA wanted it low. At ff_hot their margins added up to about 100 mV, so
+   the input cascodes kept 41 mV. The Mref side now has a gate line of its own, VCPR, one
+   5 kOhm drop below VCPI, with its own slow switch for the Mref/10 cascode. The input
+   cascodes keep 75 mV at ff_hot.
+
+Cascodes at L = 1
+   A 352/1 cascode has 0.08 V of vdsat at ff_hot, but its VSG moves with VSD. The Mref and
+   Mref/10 cascodes sit at different VSD, which left the two unit drains 11 mV apart at
+   ff_cold (4.5 mV with L = 2). The nonlinearity rose from 0.032 % to 0.051 % there
+   (``signoff sim`` linearity, ff_cold, trial netlists). The cascodes stay at L = 2.
+
+Wider units cost noise and phase margin
+   Going from 44/20 to 55/16 units at equal area took the noise row from 72.65 dB to 72.34 dB
+   and the worst phase margin from 59.4 to 55.5 deg (ss_cold, x = +0.4), because both copies
+   and gm(Mref)·Rref grow with W/L. The 50/17.6 units cost about 0.2 dB. It is won back by a
+   16 um Mref/10 gate switch, whose Ron noise reached the copy gate (0.06 dB), and by a
+   quieter amplifier bias reference: Xnref, Xab and Xcpsink at L = 20, and the reference at
+   10 uA, 1:1 with Xab (0.16 dB). The noise row is now 72.66 dB and the phase margin 56.5 deg.
 
 Inner node named like a port
    ngspice ignores case, so an inner node iref merged with the port IREF and the input current
@@ -122,6 +152,17 @@ Noise input source without an AC value
    ``.noise`` stopped with "ac input not found", since the Iref source had only a DC value.
    The fixture now gives it ``ac 0``, which leaves the loop and AC benches unchanged.
 
+Transmission gates read as inverters
+   The margins script first took any PMOS and NMOS with a common gate on EN and a common drain
+   for an inverter. A pass switch with its pull-up matched that, so VCPC and VCN counted as
+   logic nets and the copy cascodes dropped out of the list. An inverter now needs its
+   sources on VDD and VSS.
+
+Series segments read as in triode
+   The lower segment of each two-segment NMOS mirror device showed -216 mV of margin, since
+   it sits in triode by design. A segment below another of the same gate and model is now
+   judged through its top segment, which saturates exactly when the long device does.
+
 CI verdict read too strictly
    ``.ci/run`` compared the last line with "SIGNOFF OPEN" alone, but the line goes on with the
    design's name, so a good run failed CI. The check now matches the verdict word and what
@@ -134,9 +175,12 @@ These hold every row today but are the first places to look when the corners are
 figures are from the development decks of each block, except the noise margin, which is from
 the whole run named in the README.
 
-- The Mref/10 unit and its cascode share 0.70 V from VDD to SUM. At ff_hot the unit's
-  saturation voltage is 0.45 to 0.52 V, so the cascode keeps only 11 to 31 mV of margin there
-  instead of 50 mV. A wider unit would lower it but doubles the amplifier's load.
+- The Mref/10 unit and its cascode share 0.71 V from VDD to SUM at 1.62 V. After the repair
+  above they keep 68 mV each at ff_hot. The least core margins are now 62 mV on the Mref
+  units and 64 mV on the Mref/10 unit, both at ss_cold and x = +0.4 (``make margins``, kept
+  in Saturation margins). A SUM that sits higher at the end of an integration takes the same
+  amount from the Mref/10 cascode. The integrator's output mirror (XM9, XM10) keeps 51.5 to
+  53.6 mV at ss_cold in the same runs.
 - The amplifier's white noise is about 45 nV/rtHz at 125 C against the 30 nV/rtHz that the
   noise budget assumed, two thirds of it from the NMOS mirror load. The noise row is met with
   0.65 dB to spare at ss_hot.

@@ -1,30 +1,30 @@
 * Yelmir reference arm, copies and subtraction mirror
 
-.subckt copy_mirrors VDD VSS GREF IREF VCPI VCPC VCP2 VCN EXC10 REF IOUT EN ENB
+.subckt copy_mirrors VDD VSS GREF IREF VCPR VCPRC VCP2 VCN EXC10 REF IOUT EN ENB
 
 * Mref
-Xref1 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
-Xref2 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
-Xref3 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
-Xref4 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
-Xref5 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
-Xref6 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
-Xref7 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
-Xref8 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
-Xref9 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
-Xref10 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 8 to 14 uA
+Xref1 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 8 to 14 uA
+Xref2 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 8 to 14 uA
+Xref3 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 8 to 14 uA
+Xref4 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 8 to 14 uA
+Xref5 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 8 to 14 uA
+Xref6 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 8 to 14 uA
+Xref7 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 8 to 14 uA
+Xref8 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 8 to 14 uA
+Xref9 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 8 to 14 uA
+Xref10 dref GREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 8 to 14 uA
 
-* Mref cascodes, wells tied to their sources
-Xrefc1 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
-Xrefc2 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
-Xrefc3 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
-Xrefc4 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
-Xrefc5 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
-Xrefc6 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
-Xrefc7 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
-Xrefc8 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
-Xrefc9 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
-Xrefc10 mref VCPI dref dref sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+* Mref cascodes, wells tied to their sources, gates on the Mref side line
+Xrefc1 mref VCPR dref dref sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
+Xrefc2 mref VCPR dref dref sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
+Xrefc3 mref VCPR dref dref sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
+Xrefc4 mref VCPR dref dref sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
+Xrefc5 mref VCPR dref dref sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
+Xrefc6 mref VCPR dref dref sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
+Xrefc7 mref VCPR dref dref sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
+Xrefc8 mref VCPR dref dref sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
+Xrefc9 mref VCPR dref dref sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
+Xrefc10 mref VCPR dref dref sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
 
 * Mref outer cascodes
 Xrefo1 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.52 pd=176.58 ps=176.58 $ outer cascode, Rout over 0.2 GOhm
@@ -42,8 +42,8 @@ Xrefo10 oref VCP2 mref mref sky130_fd_pr__pfet_01v8_lvt w=88 l=2 ad=25.52 as=25.
 Xrefen REF EN oref VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 19 mV at 140 uA, ss_cold
 
 * Mref/10 into IOUT
-Xrefdiv drefdiv grefdiv VDD VDD sky130_fd_pr__pfet_01v8_lvt w=44 l=20 ad=12.76 as=12.76 pd=88.58 ps=88.58 $ matched unit, 1:10 copy
-Xrefdivc IOUT VCPC drefdiv drefdiv sky130_fd_pr__pfet_01v8_lvt w=176 l=2 ad=51.04 as=51.04 pd=352.58 ps=352.58 $ as input cascode
+Xrefdiv drefdiv grefdiv VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 1:10 copy
+Xrefdivc IOUT VCPRC drefdiv drefdiv sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
 
 * subtraction mirror
 * Each matched device is two series segments, since the kit bins stop at
@@ -63,8 +63,8 @@ Xsoff EXC10 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 p
 * Mref/10 gate switch
 * The copy unit is turned off at its gate while EN is low. Its LVT cascode alone
 * would still leak about 0.2 uA into SUM at ff_hot.
-Xdivtn grefdiv EN GREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Ron against pull-up leakage
-Xdivtp grefdiv ENB GREF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low Ron against pull-up leakage
+Xdivtn grefdiv EN GREF VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Ron, its thermal noise reaches the copy gate
+Xdivtp grefdiv ENB GREF VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as Xdivtn
 Xdivoff grefdiv EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, leaks under 1 nA hot
 
 * start-up tie of GREF while EN is low
@@ -83,5 +83,6 @@ Cw8 EXC10 VSS 20f
 Cw9 nsi VSS 10f
 Cw10 nso VSS 10f
 Cw11 VCN VSS 30f
+Cw12 VCPRC VSS 20f
 
 .ends copy_mirrors
