@@ -1,12 +1,17 @@
 # Yelmir
 
+SHELL := /bin/bash
+
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+PYTHON_EXE ?= /opt/eda/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/yelmir.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS := build/gds/yelmir_core.gds
 
-.PHONY: all env channel margins test pytest signoff clean
+.PHONY: all env channel layout plots margins crossings mismatch test pytest signoff clean
 
 all: test
 
@@ -21,6 +26,21 @@ $(VENV)/ready: requirements.txt
 channel: env
 	signoff sim $(CONFIG) channel --corner tt
 
+layout: $(GDS)
+
+$(GDS): layout/yelmir_core.py $(wildcard ip/*.spice)
+	$(PYTHON_EXE) layout/yelmir_core.py $@
+
+plots: $(GDS)
+	$(PYTHON_EXE) layout/plot.py $(GDS) doc/layout.png
+
+# records too long for CI, written to results/
+crossings: env layout
+	$(PYTHON) -m yelmir.records crossings -j 6
+
+mismatch: env layout
+	$(PYTHON) -m yelmir.records mismatch -j 6
+
 # saturation margin of every signal-path transistor, five corners and both span ends
 margins: env
 	$(PYTHON) -m yelmir.margins -j 2
@@ -28,8 +48,16 @@ margins: env
 pytest: env
 	$(PYTHON) -m pytest -q tests
 
-signoff: env
-	signoff run $(CONFIG)
+# every configuration is run, then the verdicts are judged together
+signoff: env layout
+	@failed=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    status=$${PIPESTATUS[0]}; \
+	    [ $$status -eq 0 ] || failed=1; \
+	done; \
+	echo "pending items (signoff/pending):"; cat signoff/pending; \
+	exit $$failed
 
 test: pytest signoff
 

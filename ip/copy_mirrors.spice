@@ -73,18 +73,4 @@ Xdivoff grefdiv EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 Xtien GREF ENB IREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 50 pF settles in 1 us
 Xtiep GREF EN IREF VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps at high IREF levels
 
-* wire load estimate
-Cw1 GREF VSS 100f
-Cw2 grefdiv VSS 20f
-Cw3 dref VSS 40f
-Cw4 mref VSS 40f
-Cw5 drefdiv VSS 10f
-Cw6 REF VSS 30f
-Cw7 IOUT VSS 40f
-Cw8 EXC10 VSS 20f
-Cw9 nsi VSS 10f
-Cw10 nso VSS 10f
-Cw11 VCN VSS 30f
-Cw12 VCPRC VSS 20f
-
 .ends copy_mirrors

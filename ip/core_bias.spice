@@ -56,15 +56,4 @@ Xab abd nb VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps
 Xibsw ibs ENB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ standard Vt for low off leakage hot
 Xib IBIAS IREF ibs VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ unit copy, 10 uA
 
-* wire load estimate
-Cw1 VCPI VSS 30f
-Cw2 VCP2 VSS 20f
-Cw3 nb VSS 20f
-Cw4 vcnb VSS 20f
-Cw5 ENB VSS 30f
-Cw6 AMPBIAS VSS 40f
-Cw7 IBIAS VSS 40f
-Cw8 VCPR VSS 30f
-Cw9 VCPRC VSS 10f
-
 .ends core_bias

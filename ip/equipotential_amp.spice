@@ -38,12 +38,4 @@ XCC RZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=49 $ 7 by 7 units of the 30 um
 * disable
 XNEN X ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long L for low leakage at ff_hot
 
-* wire load estimate
-CW1 X VSS 30f
-CW2 D1 VSS 30f
-CW3 TAIL VSS 50f
-CW4 RZ VSS 50f
-CW5 OUT VSS 100f
-CW6 IBIAS VSS 30f
-
 .ends equipotential_amp

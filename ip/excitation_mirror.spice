@@ -76,16 +76,4 @@ Xexcen SENSE EN oexc VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.
 Xexcdiv dexcdiv IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=50 l=17.6 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ matched unit, 1:10 copy
 Xexcdivc EXC10 VCPC dexcdiv dexcdiv sky130_fd_pr__pfet_01v8_lvt w=352 l=2 ad=102.08 as=102.08 pd=704.58 ps=704.58 $ as input cascode
 
-* wire load estimate
-Cw1 IREF VSS 100f
-Cw2 din VSS 40f
-Cw3 dexc VSS 40f
-Cw4 dexcdiv VSS 10f
-Cw5 SENSE VSS 30f
-Cw6 EXC10 VSS 30f
-Cw7 VCPC VSS 20f
-Cw8 VCPI VSS 60f
-Cw9 VCP2 VSS 60f
-Cw10 mexc VSS 40f
-
 .ends excitation_mirror

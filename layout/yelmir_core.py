@@ -349,6 +349,7 @@ class Row:
     slots: list
     gap: float = 1.4
     group: str = ""
+    indent: object = 0.0
 
 
 def draw_rows(canvas, devices, rows, x0):
@@ -368,7 +369,7 @@ def draw_rows(canvas, devices, rows, x0):
         gate_nets = {devices[slot.device].nets[1] for slot in row.slots if devices[slot.device].kind.startswith(("pfet", "nfet"))}
         gate_height = (len(gate_nets) + 1) * TRACK_PITCH + 1.0
         base = y + gate_height
-        x = x0
+        x = x0 + (row.indent if row.indent != "half" else piece_width(devices, row.slots[0]) / 2)
         placed = []
         well = None
         for slot in row.slots:
@@ -399,6 +400,11 @@ def draw_rows(canvas, devices, rows, x0):
         groups[-1][3] = max(groups[-1][3], x)
     rings = [(x0 - RING_SPACE, low, right + RING_SPACE, high + RING_SPACE) for _, low, high, right in groups]
     return channels, drawn, y + RING_SPACE, rings
+
+
+def piece_width(devices, slot):
+    scratch = Canvas("scratch")
+    return draw_mos(scratch, devices[slot.device], 0.0, 0.0, slot.fingers, slot.segments).width
 
 
 def draw_ring(canvas, x1, y1, x2, y2):
@@ -480,9 +486,9 @@ def dummy(devices, like):
 
 
 def floorplan(devices):
-    """Rows from the bottom: NMOS, the amplifier's PMOS, the arm cascodes, then the unit array."""
-    def row(names, height, group, gap=1.4):
-        return Row([fit(devices[name], height) for name in names], gap, group)
+    """Rows from the bottom: NMOS, the amplifier's pair and PMOS bias, the arm cascodes, then the unit array."""
+    def row(names, height, group, gap=1.4, indent=0.0):
+        return Row([fit(devices[name], height) for name in names], gap, group, indent)
 
     exc = [f"xexc.xexc{index}" for index in range(1, 11)]
     inp = [f"xexc.xin{index}" for index in range(1, 11)]
@@ -490,33 +496,44 @@ def floorplan(devices):
     cascode = {name: name.replace("xexc.xexc", "xexc.xexcc").replace("xexc.xin", "xexc.xinc").replace("xcopy.xref", "xcopy.xrefc")
                for name in exc + inp + ref}
     cascode.update({"xexc.xexcdiv": "xexc.xexcdivc", "xcopy.xrefdiv": "xcopy.xrefdivc", "xbias.xib": "xbias.xibsw"})
+    outer = {name: name.replace("xexc.xexc", "xexc.xexco").replace("xcopy.xref", "xcopy.xrefo") for name in exc + ref}
 
     # Unit array, point-symmetric about its centre so that every group's centroid sits there.
-    # The single copies and the integrator bias unit take the middle of the centre row.
-    pattern = ["IERIERIERIE", "RIERebrREIR", "EIREIREIREI"]
+    # The two copies and the two bias units take the middle of the centre row, which is one
+    # unit longer than the others and centred on them.
+    pattern = ["IERIERIERIE", "RIERbernREIR", "EIREIREIREI"]
     pools = {"I": iter(inp), "E": iter(exc), "R": iter(ref)}
-    singles = {"e": "xexc.xexcdiv", "r": "xcopy.xrefdiv", "b": "xbias.xib"}
+    singles = {"e": "xexc.xexcdiv", "r": "xcopy.xrefdiv", "b": "xbias.xib", "n": "xbias.xnrefp"}
     array = [[singles[key] if key in singles else next(pools[key]) for key in line] for line in pattern]
-    columns = [[line[index] for line in array] for index in range(len(pattern[0]))]
+    order = sorted(((index + (0.0 if len(line) == 12 else 0.5), depth, name) for depth, line in enumerate(array)
+                    for index, name in enumerate(line)))
+    cascodes = [cascode[name] for _, _, name in order if name in cascode]
+    outers = [outer[name] for _, _, name in order if name in outer]
+    half = (len(cascodes) + 1) // 2
 
     rows = [
         row(["xcopy.xsin1", "xcopy.xsout1", "xamp.xn3a", "xamp.xn4a", "xcopy.xsinc", "xcopy.xsoutc", "xcopy.xsoff",
              "xexc.xexcen", "xcopy.xrefen", "xcopy.xdivtn", "xcopy.xtien", "xamp.xnen"], 44, "nmos", 0.6),
         row(["xcopy.xsout2", "xcopy.xsin2", "xamp.xn4b", "xamp.xn3b", "xamp.xn5"], 44, "nmos", 0.6),
         row(["xbias.xnref", "xbias.xcpsink", "xbias.xab", "xbias.xabsw", "xbias.xcnrep", "xbias.xcntop1", "xbias.xcntop2",
-             "xbias.xcnn", "xbias.xcnoff", "xbias.xcpn", "xbias.xinvn", "xbias.xcpres", "xamp.xrz"], 44, "nmos", 0.6),
+             "xbias.xcnn", "xbias.xcnoff", "xbias.xcpn", "xbias.xcprn", "xbias.xinvn", "xbias.xcpres", "xbias.xcptap",
+             "xamp.xrz"], 44, "nmos", 0.6),
         row(["xamp.xp1a", "xamp.xp2a"], 44, "pair"),
         row(["xamp.xp2b", "xamp.xp1b"], 44, "pair"),
-        row(["xamp.xpb", "xamp.xpt", "xamp.xp6", "xamp.xpen", "xbias.xinvp", "xbias.xcpp", "xbias.xcpoff", "xbias.xcnp",
-             "xcopy.xdivtp", "xcopy.xdivoff", "xcopy.xtiep", "xbias.xnrefp", "xbias.xcnsrc", "xbias.xcptop", "xbias.xcprep"], 44, "bias"),
-        row([name.replace("xexc.xexc", "xexc.xexco").replace("xcopy.xref", "xcopy.xrefo")
-             for column in columns for name in column if name in exc + ref], 88, "cascodes"),
-        row([cascode[name] for column in columns for name in column], 88, "cascodes"),
+        row(["xamp.xpb", "xamp.xpt", "xamp.xp6", "xamp.xpen", "xbias.xinvp", "xbias.xcpp", "xbias.xcpoff", "xbias.xcprp",
+             "xbias.xcproff", "xbias.xcnp", "xcopy.xdivtp", "xcopy.xdivoff", "xcopy.xtiep", "xbias.xcnsrc", "xbias.xcptop",
+             "xbias.xcprep"], 44, "bias"),
+        row(outers, 88, "cascodes"),
+        row(cascodes[:half], 88, "cascodes"),
+        row(cascodes[half:], 88, "cascodes"),
     ]
+    pitch = None
     for line in array:
-        units = [line[0]] + line + [line[-1]]
-        names = [dummy(devices, units[0])] + line + [dummy(devices, units[0])]
-        rows.append(row(names, 44, "units"))
+        names = [dummy(devices, line[0])] + line + [dummy(devices, line[0])]
+        unit = row(names, 50, "units")
+        if len(line) == 11:
+            unit.indent = "half"
+        rows.append(unit)
     return rows
 
 
