@@ -197,6 +197,37 @@ Floating SUM at the start of a transient
    With RST low at t = 0 SUM has no DC path, and only the transient operating-point fallback
    found a point. Every testbench now starts with RST high, and the fallback is switched off.
 
+Layout
+------
+
+The entries below come from ``signoff run`` with ``--only drc,lvs`` on a scratch analog
+configuration of the core, while the drawing script was written.
+
+Diffusion too far from a tap
+   Magic's latch-up rules (LU.2, LU.3) flagged 20 um gates with a tap on one side only, since
+   the far strip sat 21 um from it. Every device piece now has a tap on both sides, and wide
+   devices are split into pieces no wider than 25 um of diffusion.
+
+Tap implants too close between pieces
+   Two PMOS pieces in one merged well put their n-tap implants 0.36 um apart (nsdm.1), and two
+   NMOS pieces put their p-taps 0.25 um apart (difftap.3). The tap implants now stop 0.125 um
+   out on the well side, and NMOS pieces keep 0.2 um to their edge so that their p-tap
+   implants merge.
+
+MIM plate next to a met3 column
+   Magic wants 1.34 um from capm to any met3 that is not its own plate (capm.11). The spine
+   column of GREF, though joined to the plate, faced the capm at 0.9 um. The array now starts
+   1.5 um to the right of the rows' edge.
+
+Contacts 5 nm short
+   Device pieces placed at odd multiples of 2.5 nm snapped each contact edge on its own, so
+   some licon and mcon came out 0.165 um wide (licon.1, mcon.1) or 0.165 um apart (licon.2).
+   Contact centres and device origins are now snapped before the edges are drawn.
+
+Corner contacts of the tie rings
+   The first licons of two sides of a ring met at a corner 0.12 um apart. Ring contacts now
+   start 1 um from each corner.
+
 Testbenches
 -----------
 
