@@ -218,3 +218,139 @@ def test_noise_and_settle_commands(tmp_path, capsys):
     values = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(values["settle_us"]) == pytest.approx(math.log(2e-6 / 6e-9), rel=2e-3)
     assert measure.main(["settle", str(CASES / "empty.data"), "--start", "2e-6"]) == 1
+
+
+# noise at OUT
+
+def write_raw(path, names, columns, flags="real"):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(zip(*columns)):
+        lines.append(f" {point}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def single_pole(frequency, density, corner):
+    return density / np.sqrt(1 + (frequency / corner) ** 2)
+
+
+def single_pole_rms(density, corner, low, high):
+    return density * math.sqrt(corner * (math.atan(high / corner) - math.atan(low / corner)))
+
+
+def noise_raw(path, frequency, integrator, core_device):
+    # Two integrator devices split one density 3:4, and each device carries a part under its name.
+    first, second = 0.6 * integrator, 0.8 * integrator
+    names = ["frequency", "inoise_spectrum", "onoise_spectrum",
+             "onoise.m.xdut.xintegrator.xota.xm1.msky130_fd_pr__nfet_01v8_lvt",
+             "onoise.m.xdut.xintegrator.xota.xm1.msky130_fd_pr__nfet_01v8_lvt.id",
+             "onoise_r.xdut.xintegrator.xota.xrp.rbody",
+             "onoise_r.xdut.xintegrator.xota.xrp.rbody_thermal",
+             "onoise.m.xdut.xcore.xcopy.xsout1.msky130_fd_pr__nfet_01v8"]
+    total = np.sqrt(first ** 2 + second ** 2 + core_device ** 2)
+    return write_raw(path, names, [frequency, total, total, first, first, second, second, core_device])
+
+
+def output_noise_run(folder, span=0.7, integrator_reset=20e-9, integrator_open=30e-9, swap=False):
+    folder.mkdir()
+    frequency = np.logspace(1, 9, 81)
+    core = np.logspace(0.5, 6.5, 121)
+    write_columns(folder / "output_noise_core.data", core, np.full_like(core, 1e-12))
+    noise_raw(folder / "output_noise_reset.raw", frequency, single_pole(frequency, integrator_reset, 1e6), np.full_like(frequency, 1e-9))
+    # The core's share with reset open is large at low frequency and must not count.
+    noise_raw(folder / "output_noise_open.raw", frequency, single_pole(frequency, integrator_open, 2e6), 1e-3 / frequency)
+    high, low = (0.9 + span / 2, 0.9 - span / 2)
+    if swap:
+        high, low = low, high
+    (folder / "run.log").write_text(
+        f"open_out_error = 1.2e-04\nout_xm020 = {high:.9e}\nout_xp040 = {low:.9e}\n"
+        "iout_xm020 = -2.0e-06 from= 2e-06 to= 4e-06\niout_xp040 = 4.0e-06 from= 2e-06 to= 4e-06\n")
+    return folder
+
+
+def test_band_rms_of_white_and_single_pole_noise():
+    frequency = np.logspace(1, 9, 81)
+    assert measure.band_rms(frequency, np.full_like(frequency, 1e-8), (10, 1e9)) == pytest.approx(1e-8 * math.sqrt(1e9 - 10), rel=1e-4)
+    rms = measure.band_rms(frequency, single_pole(frequency, 1e-8, 1e6), (1e4, 1e9))
+    assert rms == pytest.approx(single_pole_rms(1e-8, 1e6, 1e4, 1e9), rel=2e-3)
+
+
+def test_device_noise_keeps_totals_and_refuses_a_wrong_sum(tmp_path):
+    frequency = np.logspace(1, 9, 9)
+    path = noise_raw(tmp_path / "good.raw", frequency, np.full_like(frequency, 5e-9), np.full_like(frequency, 1e-9))
+    read_frequency, devices = measure.device_noise(*measure.read_raw(path))
+    assert np.allclose(read_frequency, frequency)
+    assert len(devices) == 3
+    assert measure.share_density(devices, measure.INTEGRATOR_DEVICES) == pytest.approx(np.full_like(frequency, 5e-9))
+
+    names, values = measure.read_raw(path)
+    values[:, 2] *= 2
+    with pytest.raises(measure.MeasureError, match="add up"):
+        measure.device_noise(names, values)
+    with pytest.raises(measure.MeasureError, match="no device"):
+        measure.share_density(devices, "xdut.xnothing.")
+
+
+def test_output_noise_command_known_answer(tmp_path, capsys):
+    assert measure.main(["output_noise", str(output_noise_run(tmp_path / "run"))]) == 0
+    values = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    # 1 pA/rtHz into SUM, sinc-weighted over 10 Hz to 250 kHz, through 0.7 V per 6 uA.
+    core = 1e-12 * math.sqrt(193413.7) * 0.7 / 6e-6
+    ota = single_pole_rms(30e-9, 2e6, 1e4, 1e9)
+    reset = single_pole_rms(20e-9, 1e6, 10, 1e9)
+    assert values["core_uv"] == pytest.approx(core * 1e6, rel=2e-3)
+    assert values["ota_uv"] == pytest.approx(ota * 1e6, rel=2e-3)
+    assert values["reset_uv"] == pytest.approx(reset * 1e6, rel=2e-3)
+    assert values["span_mv"] == pytest.approx(700, rel=1e-5)
+    assert values["cf_pf"] == pytest.approx(2e-6 * 6e-6 / 0.7 * 1e12, rel=1e-5)
+    assert values["snr_db"] == pytest.approx(20 * math.log10(0.7 / math.sqrt(core ** 2 + ota ** 2 + reset ** 2)), abs=0.01)
+
+
+def test_output_noise_catches_a_doubled_span(tmp_path, capsys):
+    measure.main(["output_noise", str(output_noise_run(tmp_path / "one", span=0.7))])
+    one = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    measure.main(["output_noise", str(output_noise_run(tmp_path / "two", span=1.4))])
+    two = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # The core's part scales with the span, the integrator's parts do not.
+    assert float(two["core_uv"]) == pytest.approx(2 * float(one["core_uv"]), rel=1e-5)
+    assert float(two["ota_uv"]) == pytest.approx(float(one["ota_uv"]), rel=1e-9)
+    core, ota, reset = (float(one[name]) for name in ("core_uv", "ota_uv", "reset_uv"))
+    gain = 20 * math.log10(2 * math.sqrt(core ** 2 + ota ** 2 + reset ** 2) / math.sqrt(4 * core ** 2 + ota ** 2 + reset ** 2))
+    assert float(two["snr_db"]) - float(one["snr_db"]) == pytest.approx(gain, abs=1e-3)
+
+
+def test_output_noise_refuses_a_swapped_span(tmp_path, capsys):
+    assert measure.main(["output_noise", str(output_noise_run(tmp_path / "run", swap=True))]) == 1
+    assert "OUT must fall" in capsys.readouterr().err
+
+
+def test_output_noise_refuses_a_sweep_that_ends_too_soon(tmp_path, capsys):
+    folder = output_noise_run(tmp_path / "run")
+    frequency = np.logspace(1, 9, 81)
+    noise_raw(folder / "output_noise_open.raw", frequency, np.full_like(frequency, 30e-9), 1e-3 / frequency)
+    assert measure.main(["output_noise", str(folder)]) == 1
+    assert "last decade" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "word", "count", "log"])
+def test_output_noise_fails_on_missing_or_garbled_input(tmp_path, capsys, damage):
+    folder = output_noise_run(tmp_path / "run")
+    raw = folder / "output_noise_reset.raw"
+    text = raw.read_text()
+    if damage == "missing":
+        raw.unlink()
+    elif damage == "truncated":
+        raw.write_text(text[: len(text) // 2])
+    elif damage == "word":
+        raw.write_text(text.replace("e-08", "e-0x", 1))
+    elif damage == "count":
+        raw.write_text(text.replace("No. Variables: 8", "No. Variables: 9"))
+    else:
+        (folder / "run.log").write_text("out_xm020 = 1.25\n")
+    assert measure.main(["output_noise", str(folder)]) == 1
+    assert "measure output_noise:" in capsys.readouterr().err

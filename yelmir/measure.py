@@ -13,6 +13,9 @@ SPAN_X = (-0.2, 0.4)
 SPAN_CURRENT = (SPAN_X[1] - SPAN_X[0]) * GAIN
 INTEGRATION_TIME = 2e-6
 NOISE_BAND = (10.0, 250e3)
+OUTPUT_NOISE_TOP = 1e9
+OPEN_NOISE_LOW = 10e3
+INTEGRATOR_DEVICES = "xdut.xintegrator."
 SETTLE_TOLERANCE = 1e-3 * SPAN_CURRENT
 R_NOMINAL = 2.5e3
 
@@ -129,8 +132,8 @@ def phase_margin(frequency, loop_gain):
 
 # noise
 
-def sinc_weighted_rms(frequency, density, integration_time=INTEGRATION_TIME, band=NOISE_BAND):
-    """rms of a one-sided noise density (unit/rtHz) weighted by the integrate-and-dump response."""
+def band_rms(frequency, density, band, integration_time=None):
+    """rms of a one-sided noise density (unit/rtHz) over band, sinc-weighted if integration_time is given."""
     frequency, density = _columns(frequency, density)
     if np.any(np.diff(frequency) <= 0) or np.any(frequency <= 0):
         raise MeasureError("frequencies must be positive and rising")
@@ -141,10 +144,16 @@ def sinc_weighted_rms(frequency, density, integration_time=INTEGRATION_TIME, ban
         raise MeasureError(f"the spectrum covers {frequency[0]:g} to {frequency[-1]:g} Hz, not {low:g} to {high:g} Hz")
 
     # Interpolate on a fine log grid so that a coarse .noise sweep still integrates exactly enough.
-    grid = np.logspace(math.log10(low), math.log10(high), 4000)
+    grid = np.logspace(math.log10(low), math.log10(high), 500 * max(8, math.ceil(math.log10(high / low))))
     power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
-    weight = np.sinc(grid * integration_time) ** 2
-    return float(math.sqrt(np.trapezoid(power * weight, grid)))
+    if integration_time is not None:
+        power = power * np.sinc(grid * integration_time) ** 2
+    return float(math.sqrt(np.trapezoid(power, grid)))
+
+
+def sinc_weighted_rms(frequency, density, integration_time=INTEGRATION_TIME, band=NOISE_BAND):
+    """rms of a one-sided noise density (unit/rtHz) weighted by the integrate-and-dump response."""
+    return band_rms(frequency, density, band, integration_time)
 
 
 def snr_db(frequency, density, span=SPAN_CURRENT):
@@ -220,6 +229,109 @@ def read_values(path, names):
     return found
 
 
+def read_raw(path):
+    """Vector names and values of an ngspice ASCII raw file with one real plot."""
+    try:
+        lines = open(path).read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error.strerror}") from None
+    header = {}
+    index = 0
+    while index < len(lines) and lines[index] not in ("Variables:", "Values:"):
+        key, _, value = lines[index].partition(":")
+        header[key.strip()] = value.strip()
+        index += 1
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path} has no variable or point count") from None
+    if "complex" in header.get("Flags", "") or index == len(lines) or lines[index] != "Variables:":
+        raise MeasureError(f"{path} is not a real ASCII raw file")
+
+    names = []
+    for line in lines[index + 1:index + 1 + count]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise MeasureError(f"{path}: bad variable line {line.strip()[:80]!r}")
+        names.append(words[1])
+    index += 1 + count
+    if index >= len(lines) or lines[index] != "Values:" or len(set(names)) != count:
+        raise MeasureError(f"{path}: the variable list is broken")
+
+    words = " ".join(lines[index + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise MeasureError(f"{path}: expected {points} points of {count} values, got {len(words)} words")
+    table = np.array(words, dtype=object).reshape(points, count + 1)
+    if any(table[row, 0] != str(row) for row in range(points)):
+        raise MeasureError(f"{path}: the point numbers are out of order")
+    values = table[:, 1:]
+    if not all(re.fullmatch(NUMBER, word) for word in values.flat):
+        raise MeasureError(f"{path}: a value is not a number")
+    return names, values.astype(float)
+
+
+def device_noise(names, values, output="onoise_spectrum"):
+    """Output noise density of each device, from the vectors of an ngspice .noise run.
+
+    ngspice writes each device's total and, below it, the parts of that total under names that
+    extend the device's name. The totals must add up, in power, to the output's own density.
+    """
+    if "frequency" not in names or output not in names:
+        raise MeasureError(f"the noise run holds no frequency or {output} vector")
+    column = {name: values[:, position] for position, name in enumerate(names)}
+    candidates = [name for name in names if name.startswith("onoise") and name != output]
+    present = set(candidates)
+    devices = {}
+    for name in candidates:
+        cuts = [position for position, letter in enumerate(name) if letter in "._"]
+        if not any(name[:cut] in present for cut in cuts):
+            devices[name] = column[name]
+    if not devices:
+        raise MeasureError("the noise run holds no device contributions")
+    total = sum(density ** 2 for density in devices.values())
+    expected = column[output] ** 2
+    if np.any(np.abs(total - expected) > 1e-3 * expected + 1e-60):
+        raise MeasureError("the device contributions do not add up to the output noise")
+    return column["frequency"], devices
+
+
+def share_density(devices, marker):
+    """Density of the devices whose names contain marker, added in power."""
+    chosen = [density for name, density in devices.items() if marker in name]
+    if not chosen:
+        raise MeasureError(f"no device contribution names {marker}")
+    return np.sqrt(sum(density ** 2 for density in chosen))
+
+
+def output_noise(core, reset, opened, levels, top=OUTPUT_NOISE_TOP):
+    """The three parts of the noise at OUT sampled at the end of an integration, and the span.
+
+    core is (frequency, density) of the current into SUM with reset closed, referred to OUT
+    through the charge gain that the two transients show. reset and opened are (frequency,
+    density) of the integrator's own noise at OUT with reset closed and open, each integrated
+    over the whole bandwidth. The reset-open part starts at OPEN_NOISE_LOW, since the bench's
+    DC path sets its noise gain below that, and noise that slow is the same at reset and at the
+    sample, so the reset-closed part holds it once.
+    """
+    span = levels["out_xm020"] - levels["out_xp040"]
+    charge = levels["iout_xp040"] - levels["iout_xm020"]
+    if span <= 0 or charge <= 0:
+        raise MeasureError(f"OUT must fall and IOUT rise from x = -0.2 to +0.4, got {span:g} V and {charge:g} A")
+    transimpedance = span / charge
+    parts = {
+        "core": sinc_weighted_rms(*core) * transimpedance,
+        "ota": band_rms(*opened, (OPEN_NOISE_LOW, top)),
+        "reset": band_rms(*reset, (NOISE_BAND[0], top)),
+    }
+    for name, (frequency, density) in (("reset", reset), ("ota", opened)):
+        tail = band_rms(frequency, density, (top / 10, top))
+        if tail ** 2 > 0.02 * parts[name] ** 2:
+            raise MeasureError(f"the last decade below {top:g} Hz holds over 2 % of the {name} noise power, so the sweep misses part of it")
+    total = math.sqrt(sum(value ** 2 for value in parts.values()))
+    return parts, span, INTEGRATION_TIME * charge / span, 20 * math.log10(span / total)
+
+
 # commands for the benches' post scripts
 
 def _print(name, value, digits=6):
@@ -256,6 +368,24 @@ def run_noise(path):
     _print("snr_db", 20 * math.log10(SPAN_CURRENT / rms))
 
 
+def run_output_noise(directory):
+    levels = read_values(f"{directory}/run.log", ["out_xm020", "out_xp040", "iout_xm020", "iout_xp040", "open_out_error"])
+    if abs(levels["open_out_error"]) > 10e-3:
+        raise MeasureError(f"OUT missed its reset-open operating point by {levels['open_out_error']:g} V")
+    core = read_columns(f"{directory}/output_noise_core.data", 2)
+    shares = []
+    for name in ("reset", "open"):
+        frequency, devices = device_noise(*read_raw(f"{directory}/output_noise_{name}.raw"))
+        shares.append((frequency, share_density(devices, INTEGRATOR_DEVICES)))
+    parts, span, capacitance, snr = output_noise((core[:, 0], core[:, 1]), *shares, levels)
+    _print("core_uv", parts["core"] * 1e6)
+    _print("ota_uv", parts["ota"] * 1e6)
+    _print("reset_uv", parts["reset"] * 1e6)
+    _print("span_mv", span * 1e3)
+    _print("cf_pf", capacitance * 1e12)
+    _print("snr_db", snr)
+
+
 def run_settle(path, start):
     data = read_columns(path, 2)
     settled, final = settle_time(data[:, 0], data[:, 1], start)
@@ -268,6 +398,7 @@ def main(argv=None):
     kinds = parser.add_subparsers(dest="kind", required=True)
     for kind in ("channel", "linearity", "loop", "noise"):
         kinds.add_parser(kind).add_argument("path")
+    kinds.add_parser("output_noise").add_argument("path", help="the run's folder")
     settle = kinds.add_parser("settle")
     settle.add_argument("path")
     settle.add_argument("--start", type=float, required=True, help="time of the EN edge, s")
@@ -276,7 +407,8 @@ def main(argv=None):
         if arguments.kind == "settle":
             run_settle(arguments.path, arguments.start)
         else:
-            {"channel": run_channel, "linearity": run_linearity, "loop": run_loop, "noise": run_noise}[arguments.kind](arguments.path)
+            commands = {"channel": run_channel, "linearity": run_linearity, "loop": run_loop, "noise": run_noise, "output_noise": run_output_noise}
+            commands[arguments.kind](arguments.path)
     except MeasureError as error:
         print(f"measure {arguments.kind}: {error}", file=sys.stderr)
         return 1
