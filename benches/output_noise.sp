@@ -61,17 +61,18 @@ setplot previous
 write output_noise_open.raw
 
 * span at OUT
-* alterparam and reset rebuild the circuit from the netlist, which also undoes the alters above.
-save v(out) i(vmeter)
-
+* alterparam and reset rebuild the circuit from the netlist, which undoes the alters above and
+* empties the save list.
 alterparam x=-0.2
 reset
+save v(out) i(vmeter)
 tran 2n 4.05u 0 20n
 meas tran out_xm020 find v(out) at=3.999u
 meas tran iout_xm020 avg i(vmeter) from=2u to=4u
 
 alterparam x=0.4
 reset
+save v(out) i(vmeter)
 tran 2n 4.05u 0 20n
 meas tran out_xp040 find v(out) at=3.999u
 meas tran iout_xp040 avg i(vmeter) from=2u to=4u

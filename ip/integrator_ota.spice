@@ -3,71 +3,86 @@
 
 * bias input and NMOS mirrors
 XMB0 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA, pin 0.62 to 0.72 V
-XMT tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=102.4 l=4 ad=14.85 as=19.8 pd=104.14 ps=138.85 $ 64 uA, Vov 0.1 V at ss_cold
+XMT tail IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=326.4 l=4 ad=47.33 as=56.79 pd=326.98 ps=391.97 $ 204 uA, Vov 0.1 V at ss_cold
 XMB1 vbp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA, 7 um width bin
 XMB2 vbpc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5 uA, 7 um width bin
 XMB3 vbb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 10 uA
 
 * fold reference
-XMPr pr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=3 ad=14.5 as=17.4 pd=101.45 ps=121.74 $ 5 uA, density of MP1
-XMPrc vbp vbpc pr VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=21.75 as=27.19 pd=152.32 ps=190.4 $ 5 uA, density of MPc1
+XMPr pr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=3 ad=7.25 as=8.7 pd=50.58 ps=60.87 $ 5 uA, density of MP1
+XMPrc vbp vbpc pr VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=8.7 as=10.44 pd=60.58 ps=72.29 $ 5 uA, density of MPc1
 
 * PMOS cascode gate
-XRp VDD rp VSS sky130_fd_pr__res_high_po w=0.35 l=42 $ 43 kOhm, 0.21 V at 5 uA is the VSD of MP1
-XMPcb vbpc vbpc rp VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=21.75 as=27.19 pd=152.32 ps=190.4 $ 5 uA, density of MPc1
+* Both cascode gate diodes run at several times the density of the cascodes that they bias, so
+* the VSD of MP1 and the VDS of M10 carry a part that rises with temperature as the saturation
+* voltages do. The resistors add the rest, and their corner spread is a small share of it.
+XRp VDD rp VSS sky130_fd_pr__res_high_po w=0.35 l=16.6 $ 17 kOhm, 0.085 V of the VSD of MP1
+XMPcb vbpc vbpc rp VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=1.45 as=1.74 pd=10.58 ps=12.29 $ 5 uA at 6 times the density of MPc1
 
 * NMOS cascode gate
-XMPn pn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=3 ad=14.5 as=17.4 pd=101.45 ps=121.74 $ 5 uA, copy of MPr
-XMPnc vbnc vbpc pn VDD sky130_fd_pr__pfet_01v8_lvt w=150 l=2 ad=21.75 as=27.19 pd=152.32 ps=190.4 $ copy of MPrc
-XMNcb vbnc vbnc rn VSS sky130_fd_pr__nfet_01v8 w=150 l=1 ad=21.75 as=27.19 pd=152.32 ps=190.4 $ 5 uA, density of M8
-XRn rn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=28 $ 29 kOhm, 0.145 V at 5 uA is the VDS of M10
+XMPn pn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=3 ad=7.25 as=8.7 pd=50.58 ps=60.87 $ 5 uA, copy of MPr
+XMPnc vbnc vbpc pn VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 ad=8.7 as=10.44 pd=60.58 ps=72.29 $ copy of MPrc
+XMNcb vbnc vbnc rn VSS sky130_fd_pr__nfet_01v8 w=9 l=1 ad=1.3 as=1.57 pd=9.58 ps=11.09 $ 5 uA at 9 times the density of M8
+XRn rn VSS VSS sky130_fd_pr__res_high_po w=0.35 l=12.7 $ 13 kOhm, 0.065 V of the VDS of M10
 
 * bleed reference
-XMPbr vbb vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=2 ad=11.6 as=17.4 pd=81.16 ps=121.74 $ 10 uA diode
+XMPbr vbb vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=8 ad=2.03 as=2.44 pd=14.58 ps=17.09 $ 10 uA diode, Vov about 0.45 V
 
 * pair cascode gate
-* The stack returns its 4 uA into the tail, so c1 and c2 sit 0.25 V above the tail at every corner.
-XMPs vbic vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ 4 uA
-XMNs vbic vbic us VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 uA, density of M3
-XRs us tail VSS sky130_fd_pr__res_high_po w=0.35 l=62 $ 63 kOhm, 0.25 V at 4 uA
+* The stack returns its 5 uA into the tail, so c1 and c2 sit 0.25 V above the tail at every corner.
+XMPs vbic vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=8 ad=1.01 as=1.22 pd=7.58 ps=8.69 $ 5 uA
+XMNs vbic vbic us VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=3.48 pd=20.58 ps=24.29 $ 5 uA, density of M3
+XRs us tail VSS sky130_fd_pr__res_high_po w=0.35 l=49 $ 50 kOhm, 0.25 V at 5 uA
 
 * input pair and cascodes
-XM1 c1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 ad=29 as=34.8 pd=202.9 ps=243.48 $ 30 uA in weak inversion, gm 0.7 mS
-XM2 c2 INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=1 ad=29 as=34.8 pd=202.9 ps=243.48 $ matched to M1
-XM3 f1 vbic c1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 uA, weak inversion
-XM4 f2 vbic c2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to M3
+XM1 c1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=58.0 as=69.6 pd=400.58 ps=480.29 $ 100 uA in weak inversion, gm 2 mS at 125 C
+XM2 c2 INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=58.0 as=69.6 pd=400.58 ps=480.29 $ matched to M1
+XM3 f1 vbic c1 VSS sky130_fd_pr__nfet_01v8_lvt w=92 l=1 ad=13.34 as=16.01 pd=92.58 ps=110.69 $ 23 uA, weak inversion
+XM4 f2 vbic c2 VSS sky130_fd_pr__nfet_01v8_lvt w=92 l=1 ad=13.34 as=16.01 pd=92.58 ps=110.69 $ matched to M3
 
 * bleed sources
-* The bleeds supply 25 uA of each pair current below the pair cascodes. The fold nodes then carry only 9 uA, which keeps their resistance high at VSD 0.2 V.
-XMPb1 c1 vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=184 l=2 ad=26.68 as=32.02 pd=186.9 ps=224.28 $ 25 uA, 2.3 times MPbr
-XMPb2 c2 vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=184 l=2 ad=26.68 as=32.02 pd=186.9 ps=224.28 $ matched to MPb1
+* The bleeds supply 77 uA of each pair current below the pair cascodes, so the fold nodes carry
+* only 39 uA. They run at a large overdrive, which keeps their noise low against the pair's.
+XMPb1 c1 vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=107.8 l=8 ad=15.63 as=18.76 pd=108.38 ps=129.65 $ 77 uA, 7.7 times MPbr
+XMPb2 c2 vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=107.8 l=8 ad=15.63 as=18.76 pd=108.38 ps=129.65 $ matched to MPb1
 
 * folding sources and cascodes
 * The fold sources are standard-threshold pfet_01v8. Their larger VSG keeps the replica cascode MPrc saturated at ff_hot, where an LVT reference leaves it 0.04 V.
-XMP1 f1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=3 ad=26.1 as=31.32 pd=182.61 ps=219.13 $ 9 uA, L 3 for output resistance at VSD 0.2 V
-XMP2 f2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=180 l=3 ad=26.1 as=31.32 pd=182.61 ps=219.13 $ matched to MP1
-XMPc1 mir vbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ 4 uA in weak inversion for OUT up to 1.23 V
-XMPc2 OUT vbpc f2 VDD sky130_fd_pr__pfet_01v8_lvt w=120 l=2 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ matched to MPc1
+XMP1 f1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=390 l=3 ad=56.55 as=67.86 pd=390.58 ps=468.29 $ 39 uA, L 3 for output resistance
+XMP2 f2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=390 l=3 ad=56.55 as=67.86 pd=390.58 ps=468.29 $ matched to MP1
+XMPc1 mir vbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=27.84 as=33.41 pd=192.58 ps=230.69 $ 16 uA in weak inversion for OUT up to 1.23 V
+XMPc2 OUT vbpc f2 VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=27.84 as=33.41 pd=192.58 ps=230.69 $ matched to MPc1
 
 * wide-swing output mirror
-XM7 mir vbnc n1 VSS sky130_fd_pr__nfet_01v8 w=120 l=1 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ 4 uA, 4kT/q saturation for OUT down to 0.27 V
-XM8 OUT vbnc n2 VSS sky130_fd_pr__nfet_01v8 w=120 l=1 ad=17.4 as=23.2 pd=121.74 ps=162.32 $ matched to M7
-XM9 n1 mir VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ weak inversion, small gate keeps the mirror pole near 20 MHz
-XM10 n2 mir VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ matched to M9
+XM7 mir vbnc n1 VSS sky130_fd_pr__nfet_01v8 w=256 l=1 ad=37.12 as=44.54 pd=256.58 ps=307.49 $ 16 uA, 4kT/q saturation for OUT down to 0.27 V
+XM8 OUT vbnc n2 VSS sky130_fd_pr__nfet_01v8 w=256 l=1 ad=37.12 as=44.54 pd=256.58 ps=307.49 $ matched to M7
+XM9 n1 mir VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.75 ad=13.92 as=16.7 pd=96.58 ps=115.49 $ 16 uA in weak inversion, L 0.75 for gain at OUT = 0.27 V
+XM10 n2 mir VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.75 ad=13.92 as=16.7 pd=96.58 ps=115.49 $ matched to M9
 
-* input shunt capacitance
-* The 16.5 pF on INN lowers the feedback factor to about 0.45 and puts the loop crossing near 5 MHz, below the fold and mirror poles. Its units match the integration capacitor, so the ratio holds over the MIM corners.
-XCin1 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-XCin2 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-XCin3 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-XCin4 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-XCin5 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-XCin6 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-XCin7 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-XCin8 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-XCin9 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-XCin10 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-XCin11 INN VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+* load capacitance
+* The 30 pF on OUT sets the loop crossing at 6 to 12 MHz, below the fold, cascode and mirror
+* poles, and holds the OTA's noise at OUT near kT/C. The OTA then supplies the ramp current of
+* this capacitor too, which adds IOUT(1 + 32 pF / Cf) / Gm to SUM during the integration.
+XCl1 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl2 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl3 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl4 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl5 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl6 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl7 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl8 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl9 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl10 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl11 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl12 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl13 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl14 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl15 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl16 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl17 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl18 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl19 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
+XCl20 OUT VSS sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
 
 * enable
 XMEP enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
@@ -81,7 +96,7 @@ XMON3 mir enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMON4 vbic enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds M3 and M4 off
 
 * wire load estimate
-Cw1 OUT VSS 20f
+Cw1 OUT VSS 30f
 Cw2 INN VSS 20f
 Cw3 f1 VSS 10f
 Cw4 f2 VSS 10f
