@@ -15,10 +15,11 @@ Hsum_current sum_current 0 vmeter 1
 
 * operating point with reset open
 * With RST low nothing sets the DC level of SUM against OUT, and the DC part of IOUT would drive
-* OUT into a rail. For that point alone, the noiseless Ibalance takes IOUT away at SUM and a
-* 100 MOhm Rhold across Cf carries the few nA that put OUT where the integration ends. Rhold's
-* noise current, 15 fA/rtHz at 125 C, is 1/200 of the core's at SUM and is not counted with the
-* integrator's devices.
+* OUT into a rail. For the reset-open point alone, the noiseless Ibalance takes IOUT away at SUM
+* and Rhold, 100 MOhm across Cf, carries the few nA that put OUT where the integration ends. Both
+* are zero and open otherwise. Rhold's noise current, 15 fA/rtHz at 125 C, is 1/200 of the core's
+* at SUM, and the post script does not count it with the integrator's devices. A larger Rhold
+* would need more than the six digits that $& hands to alter.
 Ibalance sum 0 dc 0
 Rhold sum out 1e15
 

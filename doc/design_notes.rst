@@ -83,14 +83,15 @@ Low gain at OUT = 1.23 V
    A plain folded cascode with LVT fold sources reached only 59 to 61 dB at 125 C and 1.62 V.
    The sources carried pair plus branch current at VSD 0.19 V, where their Early voltage is
    about 1.5 V. PMOS bleed sources below NMOS pair cascodes now supply most of the pair
-   current, so the fold nodes carry only 9 uA, and the fold sources are pfet_01v8.
+   current, so the fold nodes carry only part of it (39 of 100 uA since the noise rework), and
+   the fold sources are pfet_01v8.
 
 Phase margin of 7 to 17 deg with reset closed
    Long weak-inversion cascode and mirror devices put the non-dominant poles at 5 to 20 MHz.
    The cascode went to L = 2, the output mirror to 40/1, and a 16.5 pF MIM shunt from the
-   inverting input to VSS lowers the feedback factor to about 0.45. The margin is now 66.6 deg
-   or more. A 10 to 15 pF capacitor on OUT instead gave only 50 to 57 deg at the ss corners and
-   pulled SUM further down at reset.
+   inverting input to VSS lowered the feedback factor to about 0.45, which gave 66.6 deg or
+   more. A 10 to 15 pF capacitor on OUT instead gave only 50 to 57 deg at the ss corners. The
+   shunt was removed later for noise, as the entry on the input shunt below describes.
 
 Fold-source reference cascode in triode
    With an LVT fold reference the replica cascode had 0.04 V of VSD at ff_hot. The fold
@@ -102,18 +103,60 @@ Bias mirror ratio 10 % off
 
 Bleed sources at L = 1
    Their current rose with VDD by channel-length modulation at VSD 1.4 V, starved the pair
-   cascodes, and the mid-range gain fell to 70 dB at ff_cold. The bleeds are now at L = 2.
+   cascodes, and the mid-range gain fell to 70 dB at ff_cold. The bleeds went to L = 2, and
+   to L = 8 in the noise rework.
 
 Output mirror at L = 0.5
-   The gain at OUT = 0.27 V fell to 63 dB. The devices are now 40/1.
+   The gain at OUT = 0.27 V fell to 63 dB. The devices went to 40/1, and to 96/0.75 at 16 uA
+   in the noise rework.
 
 Output mirror drain set too high
    At 0.16 V the resistor-high corner left 0.07 V on the cascode at OUT = 0.27 V (70.5 dB).
-   The resistor now sets 0.145 V.
+   The resistor was set to 0.145 V. The noise rework moved most of that drop into the density
+   of the cascode gate diode, as described below.
 
 Floating SUM at the start of a transient
    With RST low at t = 0 SUM has no DC path, and only the transient operating-point fallback
    found a point. Every testbench now starts with RST high, and the fallback is switched off.
+
+Noise at OUT from the input shunt
+   The first cut put 16.5 pF of MIM on the inverting input for phase margin. That raised the
+   OTA's noise gain to about 2.1 over a 10 MHz loop, and the Gm was about 0.7 mS.
+   ``signoff sim signoff/yelmir.toml output_noise --corner ss_hot`` gave 71.39 dB against the
+   72 dB project row, with 163 uV from the core, 81 uV from the OTA during the integration and
+   49 uV held at reset. The shunt is gone. The pair runs at 100 uA (gm about 1.9 mS at
+   ss_hot), the bleeds carry 77 uA each at a large overdrive, and 30 pF of MIM on OUT sets the
+   crossing at 6.5 to 11.4 MHz with 61 to 68 deg of margin. The same command now gives
+   72.37 dB, with 164, 29 and 31 uV.
+
+Load capacitance in the SUM error
+   The OTA also supplies the ramp current of its load, so SUM moves by about
+   IOUT(1 + 32 pF / Cf) / Gm during the integration, and the larger Gm cuts the error less than
+   it cuts 1/Gm. At x = +0.4, OUT ends 10.0 mV above 0.9 V - 2 us IOUT / 15 pF at tt and
+   11.9 mV at 125 C (``signoff sim signoff/yelmir.toml output_noise --corner tt --at x=0.4``,
+   with ``--at temp=125`` for the second, from out_xp040 and iout_xp040). The first cut gave
+   12.2 and 14.3 mV in a development deck. About 3.6 mV of it does not depend on x and comes
+   from the switch's charge when reset opens. A 12 pF load cuts the x-dependent part by 40 %,
+   but the noise row then falls to 71.8 dB and the margin to 45 deg, so the load stays at 30 pF
+   and the model carries the rest.
+
+Oscillation with long output cascodes
+   M7 and M8 at 384/2 oscillated near 27 MHz during the integration at tt, x = -0.2, with the
+   mirror node swinging by 0.26 V, while both the reset-closed and a reset-open Tian probe at
+   OUT showed 64 to 72 deg. The loop runs through the cascode sources and their shared gate
+   line, not through OUT. The cascodes are back at L = 1, and a development transient at every
+   corner and at 125 C with the low passives shows under 0.1 mV of ripple on the mirror node.
+
+Cascode gates set by resistors alone
+   With VDS of M10 set only by 5 uA in a resistor, the low resistor corner and the hot
+   saturation voltage left M9 and M10 30 to 47 mV of margin at 125 C with the low passives,
+   in the first cut and in the first rework. The cascode gate diodes now run at six and nine
+   times the density of their cascodes, which adds a part that rises with temperature. Every signal-path device of the integrator keeps 62 mV or more
+   at the end of both span-end integrations at every corner (development deck).
+
+Gain at OUT = 0.27 V with a short mirror
+   With 16 uA in 64/0.5 mirror devices the gain at OUT = 0.27 V fell to 69.2 dB at ff_hot. The
+   mirror is now 96/0.75, which gives 71.4 dB there and costs 2 to 3 deg of phase margin.
 
 Testbenches
 -----------
@@ -142,7 +185,15 @@ the whole run named in the README.
   0.65 dB to spare at ss_hot.
 - About 5 nA leaks into SUM at ff_hot while EN is low, which matters once a second core shares
   SUM.
-- The integrator's output branch can sink about 6.4 uA at ss_cold. A second core that brings
-  the sum to 8 uA needs more output current, which costs gain at OUT = 0.27 V.
-- The integrator's own noise has not been simulated. Its inverting-input shunt doubles the
-  OTA's high-frequency noise gain.
+- The core's current noise alone allows 72.66 dB at OUT in the ``output_noise`` run at ss_hot,
+  and the integrator brings it to 72.37 dB, so 73 dB at OUT is out of reach with the present
+  core. That part of the core's noise counts the band from 10 Hz to 250 kHz, as the
+  specification's noise row does. Counting its sinc-weighted noise up to 10 MHz as well adds
+  12 % (development run at ss_hot), which would leave 71.6 dB from the core alone.
+- The integrator's own noise leaves out the bench's 1 kOhm in series with VCM, which adds
+  18 uV at OUT with reset closed at ss_hot. The chip's VCM source needs a decoupling
+  capacitor or a low impedance.
+- OUT can sink about 31 uA at ss_cold and ss_hot (development deck). A second core that
+  brings IOUT to 8 uA needs 25 uA, since the 30 pF load ramps with OUT.
+- The integrator's phase margin is least at ss_cold, 61.1 deg, and its gain over 0.27 to
+  1.23 V is least at ff_hot, 71.4 dB at OUT = 0.27 V and 71.8 dB at 1.23 V (development deck).
