@@ -35,7 +35,7 @@ XMNs vbic vbic us VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=3.48 pd=20.
 XRs us tail VSS sky130_fd_pr__res_high_po w=0.35 l=49 $ 50 kOhm, 0.25 V at 5 uA
 
 * input pair and cascodes
-XM1 c1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=58.0 as=69.6 pd=400.58 ps=480.29 $ 100 uA in weak inversion, gm 2 mS at 125 C
+XM1 c1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=58.0 as=69.6 pd=400.58 ps=480.29 $ 100 uA in weak inversion, gm 1.8 mS at ss_hot
 XM2 c2 INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=58.0 as=69.6 pd=400.58 ps=480.29 $ matched to M1
 XM3 f1 vbic c1 VSS sky130_fd_pr__nfet_01v8_lvt w=92 l=1 ad=13.34 as=16.01 pd=92.58 ps=110.69 $ 23 uA, weak inversion
 XM4 f2 vbic c2 VSS sky130_fd_pr__nfet_01v8_lvt w=92 l=1 ad=13.34 as=16.01 pd=92.58 ps=110.69 $ matched to M3
