@@ -36,10 +36,10 @@ plots: $(GDS)
 
 # records too long for CI, written to results/
 crossings: env layout
-	$(PYTHON) -m yelmir.records crossings -j 6
+	$(PYTHON) -m yelmir.records crossings -j 8
 
 mismatch: env layout
-	$(PYTHON) -m yelmir.records mismatch -j 6
+	$(PYTHON) -m yelmir.records mismatch -j 8
 
 # saturation margin of every signal-path transistor, five corners and both span ends
 margins: env

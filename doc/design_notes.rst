@@ -246,6 +246,12 @@ Layout
 The entries below come from ``signoff run`` with ``--only drc,lvs`` on a scratch analog
 configuration of the core, while the drawing script was written.
 
+The core came out at 338 um by 832 um, about three times the area that the plan expected.
+Every row of devices has a met2 channel above and below it, every device piece has a tap on
+each side, and the cascodes grew to 352/2 in the margin repair. A second column of device
+groups would make the block squarer but would need a second spine, so it was left for a later
+revision.
+
 Diffusion too far from a tap
    Magic's latch-up rules (LU.2, LU.3) flagged 20 um gates with a tap on one side only, since
    the far strip sat 21 um from it. Every device piece now has a tap on both sides, and wide
@@ -304,22 +310,25 @@ figures are from the development decks of each block, except those that name a b
   above they keep 68 mV each at ff_hot. The least core margins are now 62 mV on the Mref
   units and 64 mV on the Mref/10 unit, both at ss_cold and x = +0.4 (``make margins``, kept
   in Saturation margins). A SUM that sits higher at the end of an integration takes the same
-  amount from the Mref/10 cascode. The integrator's output mirror (XM9, XM10) keeps 51.5 to
-  53.6 mV at ss_cold in the same runs.
+  amount from the Mref/10 cascode. After the integrator rework its output mirror (XM9, XM10)
+  keeps 62.4 and 64.6 mV at ss_cold, x = +0.4, the least of the integrator (``make margins``
+  on the merged design).
 - The amplifier's white noise is about 40 nV/rtHz at 125 C against the 30 nV/rtHz that the
   noise budget assumed, 34 nV/rtHz of it from the NMOS mirror load (.noise of the noise bench
   at ss_hot, 10 kHz). A narrower load only helps once the bias current of XP6 is quieter,
   since about 8 % of the output noise power comes from Xnref and Xab in core_bias through XP6.
-  The noise row is met with 1.9 dB to spare at ss_hot (73.90 dB, noise bench at ss_hot).
+  The noise row is met with 1.97 dB to spare at ss_hot (73.97 dB in the whole run of
+  ``signoff/yelmir.toml`` with the core extracted).
 - The subtraction mirror input reaches 0.83 V at ss_hot, which leaves the Mexc/10 cascode
   115 mV of margin at ff_hot. A lower VCPC for the copy cascodes takes from that margin.
 - About 5 nA leaks into SUM at ff_hot while EN is low, which matters once a second core shares
   SUM.
-- The core's current noise alone allows 72.66 dB at OUT in the ``output_noise`` run at ss_hot,
-  and the integrator brings it to 72.37 dB, so 73 dB at OUT is out of reach with the present
-  core. That part of the core's noise counts the band from 10 Hz to 250 kHz, as the
-  specification's noise row does. Counting its sinc-weighted noise up to 10 MHz as well adds
-  12 % (development run at ss_hot), which would leave 71.6 dB from the core alone.
+- The core's current noise alone allows 73.97 dB at OUT, and the integrator brings the
+  ``output_noise`` row to 73.61 dB at ss_hot (141, 29 and 30 uV from the core, the OTA and
+  reset, whole run of ``signoff/yelmir.toml``). The core part counts the band from 10 Hz to
+  250 kHz, as the specification's noise row does. Counting its sinc-weighted noise up to
+  10 MHz as well added 12 % to it on the first core (development run at ss_hot), which would
+  take about 1 dB off the core part.
 - The integrator's own noise leaves out the bench's 1 kOhm in series with VCM, which adds
   18 uV at OUT with reset closed at ss_hot. The chip's VCM source needs a decoupling
   capacitor or a low impedance.

@@ -93,3 +93,55 @@ by a row of the whole run.
      - Every bench puts 50 pF on each of the four sensor pins, and the nulling zero and the
        crossing are placed for the 0.6 MHz pole
      - ``phase_margin``, whose probe sits between the two 50 pF pins
+
+The built channel was then read as netlists and decks and simulated by a reviewer who had no
+part in it, with the shortest benches at a grid of crossing corners and 200 mismatch samples
+beside it. Every binding row held on the schematic. The cases below were found and are now
+covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The noise row counts only the current into SUM. At ss_hot, x = +0.4, the core gave
+       163 uV at OUT, the OTA 86 uV during the integration (its 16.5 pF input shunt raised the
+       noise gain to about 2.15 over a 10 MHz bandwidth) and reset 48 uV, 71.3 dB against a
+       700 mV span
+     - serious
+     - The input shunt is gone, the pair runs at 100 uA and 30 pF of MIM on OUT sets the
+       bandwidth. The amplifier's Miller capacitor and tail grew and the subtraction mirror
+       moved to LVT segments, so the core's own noise fell too
+     - ``output_noise`` (project row, ss_hot, at least 72 dB) and ``noise``
+   * - SUM steps by IOUT(1 + Cout/Cf)/Gm when reset opens, and that charge is lost from the
+       integral. At tt, x = +0.4, OUT ended 11.4 mV above 0.9 V - 2 us IOUT/15 pF
+     - moderate
+     - The larger Gm cuts the part that depends on x, but the OTA now also drives the ramp of
+       its 30 pF load. OUT ends 10.0 mV above the ideal at tt and 11.9 mV at 125 C, of which
+       3.6 mV does not depend on x (Integrator section of the design notes). The model will
+       carry the rest
+     - the model agreement row, once the model is built
+   * - The Mref/10 cascode had 7 to 14 mV of saturation margin at ff_hot
+     - moderate
+     - Units of 50/17.6 at the same gate area, 352/2 cascodes, and a gate line of its own
+       (VCPR) for the Mref side
+     - ``make margins``, kept in doc/margins.rst
+   * - The integrator's output mirror kept 36 to 42 mV at 125 C with the low passives, and XMPc2
+       44 mV with OUT at 1.227 V
+     - moderate
+     - Cascode gate diodes at six and nine times the density of their cascodes, and a
+       96/0.75 output mirror
+     - ``make margins``, and ``channel_hot_cap_low``
+   * - IOUT swings by +26 and -53 uA for about 1 us after EN rises, so an EN edge during an
+       integration clips OUT for that period
+     - minor
+     - EN changes only while RST is high, which the datasheet will state
+     - ``startup``
+   * - The arms are cut by series NMOS switches at SENSE and REF instead of at the cascode
+       gates, a departure from the plan
+     - none
+     - none needed. At ss_cold, 1.62 V, x = +0.4 the switches drop 13 and 19 mV
+     - ``channel`` and ``nonlinearity`` at ss_cold

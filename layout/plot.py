@@ -18,7 +18,7 @@ SHOWN = {
 }
 
 
-def render(gds, png, width=900, height=900):
+def render(gds, png, height=900):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -33,7 +33,8 @@ def render(gds, png, width=900, height=900):
         view.insert_layer(view.end_layers(), props)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(png, width, height)
+    box = view.cellview(0).layout().top_cell().dbbox()
+    view.save_image(png, int(height * box.width() / box.height()) + 20, height)
 
 
 if __name__ == "__main__":

@@ -85,13 +85,15 @@ def run_signoff(arguments):
     return result.returncode, result.stdout + result.stderr
 
 
-def crossings(folder, cores):
+def crossings(folder, cores, rerun=True):
     folder.mkdir(parents=True, exist_ok=True)
-    config = write_crossing_config(folder)
-    benches = sorted({figure.split(".")[0] for _, figure, *_ in CROSSING_ROWS})
-    status, output = run_signoff(["signoff", "sim", str(config.relative_to(ROOT)), *benches, "-j", str(cores),
-                                  "--out", str((folder / "run").relative_to(ROOT))])
-    (folder / "sim.log").write_text(output)
+    status = 0
+    if rerun:
+        config = write_crossing_config(folder)
+        benches = sorted({figure.split(".")[0] for _, figure, *_ in CROSSING_ROWS})
+        status, output = run_signoff(["signoff", "sim", str(config.relative_to(ROOT)), *benches, "-j", str(cores),
+                                      "--out", str((folder / "run").relative_to(ROOT))])
+        (folder / "sim.log").write_text(output)
     values = folder / "run" / "spec" / "values.csv"
     if not values.exists():
         raise SystemExit(f"crossings: signoff sim wrote no values (exit {status}); see {folder / 'sim.log'}")
@@ -113,10 +115,15 @@ def crossings(folder, cores):
     ]
     columns = [(name, x) for name, *_, at in CROSSING_ROWS for x in at.get("x", [None])]
     values = {(row["row"], row["where"]): float(row["value"]) for row in rows}
-    netlists = sorted({row["netlist"] for row in rows})
+    cells = tomllib.loads(CONFIG.read_text())["cell"]
+    netlists = [f"{cell['name']} {'extracted from its drawn layout' if cell.get('layout') else 'from its schematic'}"
+                for cell in cells]
     lines += ["Limits: " + ", ".join(
         f"{name} {'at least' if bound == 'min' else 'at most'} {limit} {unit}" for name, _, bound, limit, unit, _ in CROSSING_ROWS) + ".",
-        f"Netlists simulated: {', '.join(netlists)}.", "", ".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
+        f"Cells: {', '.join(netlists)}. The table that signoff writes labels these runs 'schematic',",
+        "because the integrator in the same decks is a schematic, while the core's netlist in each run is",
+        "Magic's extraction.",
+        "", ".. list-table::", "   :header-rows: 1", "", "   * - Corner"]
     lines += [f"     - {name}" + (f" x = {x}" if x is not None else "") for name, x in columns]
     misses = []
     for corner in corners:
@@ -139,6 +146,15 @@ def crossings(folder, cores):
             lines.append(f"     - {value:.4g}{note}")
     lines.append("")
     lines += ["Summary", "-------", ""]
+    for name, x in columns:
+        bound = limits[name][0]
+        found_values = [(value, where) for (row, where), value in values.items()
+                        if row == name and (x is None or where.endswith(f" x={x}"))]
+        if found_values:
+            value, where = (min if bound == "min" else max)(found_values)
+            label = name + (f" at x = {x}" if x is not None else "")
+            lines.append(f"- Worst {label}: {value:.4g} {limits[name][2]} at {where.split(' x=')[0]}.")
+    lines.append("")
     lines += [f"- {miss}" for miss in misses] if misses else ["Every figure meets its binding limit at every crossing."]
     lines.append("")
     (ROOT / "results").mkdir(exist_ok=True)
@@ -201,9 +217,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yelmir.records")
     parser.add_argument("record", choices=["crossings", "mismatch"])
     parser.add_argument("-j", "--cores", type=int, default=2)
+    parser.add_argument("--table-only", action="store_true", help="rewrite the table from the last run")
     arguments = parser.parse_args(argv)
     folder = ROOT / "build" / "records" / arguments.record
-    return {"crossings": crossings, "mismatch": mismatch}[arguments.record](folder, arguments.cores)
+    if arguments.record == "crossings":
+        return crossings(folder, arguments.cores, rerun=not arguments.table_only)
+    return mismatch(folder, arguments.cores)
 
 
 if __name__ == "__main__":

@@ -29,31 +29,62 @@ Bridge using CMOS Transistors", section IV, built with cascoded mirrors.
 OUT = 0.9 V − (2 us / 15 pF)·IOUT at the end of each integration, from 1.17 V at x = −0.2 to
 0.37 V at x = +0.4.
 
+## Layout
+
+The bridge core (`yelmir_core`) is drawn by `layout/yelmir_core.py`, which CI runs before the
+sign-off. It is 338 um by 832 um. From the bottom up it holds the NMOS rows (the subtraction
+mirror and the amplifier's load, each as a cross-coupled quad), the amplifier's input pair as a
+cross-coupled quad, the PMOS bias row, the outer and inner arm cascodes, and the common-centroid
+array of the 34 matched PMOS units with dummies at both ends. The 88 pF Miller capacitor lies
+over the unit array on met3 and met4. Each device group sits in a substrate-tie ring, and the
+nets run in met2 channels between the rows and on a met3 spine on the left edge, where the
+ports are labelled. The integrator stays a schematic.
+
+![Layout of yelmir_core](doc/layout.png)
+
+The picture is made by `make plots` (`layout/plot.py`) from the GDS that `make layout` writes.
+
 ## Results
 
-Every figure below comes from one whole run, `signoff run signoff/yelmir.toml` on 2026-12-24,
-on the schematic netlists (the core is not drawn yet), and was copied from the table that the
-run wrote to `build/signoff/yelmir/spec/table.md`. Worst is the worst figure over the corners,
-span ends and mismatch samples that the row asks for. The model rows are not measured yet, and
-`signoff/pending` lists them with every other part not built yet, so the run ends in SIGNOFF
-OPEN.
+Every figure below comes from one whole run of each configuration on 2026-12-24,
+`signoff run signoff/yelmir.toml` and `signoff run signoff/yelmir_core.toml`, copied from the
+tables that they wrote to `build/signoff/NAME/spec/table.md`. Worst is the worst figure over the
+corners, span ends and mismatch samples that the row asks for. In the runs of
+`signoff/yelmir.toml` the core is Magic's extraction of the drawn layout and the integrator is
+its schematic. signoff's own table calls such a run "met on the schematic", since one of its
+cells is a schematic. The model rows are not measured yet, and `signoff/pending` lists them with
+every other part not built yet, so that configuration ends in SIGNOFF OPEN. The drawn core's own
+configuration, with DRC in both decks, LVS, extraction and its loop row, ends in SIGNOFF PASS.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span, typical | at most 0.3 | 0.005766 | % | tt | 0.005766 | 0.005766 | met on the schematic |
-| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span | at most 0.3 | 0.023847 | % | ff_hot | 0.005766 | 0.023847 | met on the schematic |
-| End-point nonlinearity of the output current at SUM, reset closed, % of span | at most 0.1 | 0.041085 | % | ff_hot | 0.014457 | 0.041085 | met on the schematic |
-| Offset referred to x, before trim, mean and 3 sigma | at least -0.015, at most 0.015 | 0.0080554 |  | tt, 3sigma of 30 samples | -0.0077518 | 0.0080554 | met on the schematic |
-| Gain error of the output current, before trim, mean and 3 sigma | at least -1.5, at most 1.5 | 0.34165 | % | tt, 3sigma of 30 samples | -0.095518 | 0.34165 | met on the schematic |
-| Equipotential loop phase margin at both span ends | at least 50 | 59.358 | deg | ss_cold x=0.4 | 59.358 | 85.866 | met on the schematic |
-| Span over rms output current noise, 10 Hz to 250 kHz, sinc-weighted 2 us integration, .noise estimate | at least 72 | 72.648 | dB | ss_hot | 72.648 | 72.648 | met on the schematic |
-| Supply current including the Iref mirror, 1.8 V, 27 C, x = +0.4, each process | at most 1.1 | 0.55846 | mA | ff_cold temp=27 vdd=1.8 x=0.4 | 0.55632 | 0.55846 | met on the schematic |
-| Integrator OTA phase margin with reset closed | at least 50 | 66.635 | deg | ss_cold | 66.635 | 73.649 | met |
-| Settling of the output current to 0.1 % of span after EN rises | at most 20 | 12.255 | us | ff_hot x=-0.2 | 4.3195 | 12.255 | met on the schematic |
-| Model against transistors on the four integrator outputs, % of span | at most 0.2 |  | % |  |  |  | not measured |
-| Dynamic range on the model | at least 80 |  | dB |  |  |  | not measured (stretch) |
-| End-point nonlinearity, stretch goal | at most 0.05 | 0.041085 | % | ff_hot | 0.014457 | 0.041085 | met on the schematic (stretch) |
-| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span, hot die with low MIM | at most 0.3 | 0.019229 | % | ff_cold temp=125 vdd=1.62 | 0.0033794 | 0.019229 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span, typical | at most 0.3 | 0.0070108 | % | tt | core extracted, integrator schematic | met |
+| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span | at most 0.3 | 0.014038 | % | ff_cold | core extracted, integrator schematic | met |
+| End-point nonlinearity of the output current at SUM, reset closed, % of span | at most 0.1 | 0.031021 | % | ff_cold | core extracted, integrator schematic | met |
+| Offset referred to x, before trim, mean and 3 sigma | at least -0.015, at most 0.015 | 0.0090861 |  | tt, 3sigma of 30 samples | core extracted, integrator schematic | met |
+| Gain error of the output current, before trim, mean and 3 sigma | at least -1.5, at most 1.5 | 0.57623 | % | tt, 3sigma of 30 samples | core extracted, integrator schematic | met |
+| Equipotential loop phase margin at both span ends | at least 50 | 62.773 | deg | ss_cold x=0.4 | core extracted, integrator schematic | met |
+| Span over rms output current noise, 10 Hz to 250 kHz, sinc-weighted 2 us integration, .noise estimate | at least 72 | 73.972 | dB | ss_hot | core extracted, integrator schematic | met |
+| Supply current including the Iref mirror, 1.8 V, 27 C, x = +0.4, each process | at most 1.1 | 0.72792 | mA | ff_hot temp=27 vdd=1.8 x=0.4 | core extracted, integrator schematic | met |
+| Integrator OTA phase margin with reset closed | at least 50 | 61.142 | deg | ss_cold | integrator schematic | met |
+| Settling of the output current to 0.1 % of span after EN rises | at most 20 | 13.994 | us | ff_hot x=-0.2 | core extracted, integrator schematic | met |
+| Model against transistors on the four integrator outputs, % of span | at most 0.2 |  | % |  | | not measured, pending |
+| Dynamic range on the model (stretch) | at least 80 |  | dB |  | | not measured |
+| End-point nonlinearity, stretch goal | at most 0.05 | 0.031021 | % | ff_cold | core extracted, integrator schematic | met (stretch) |
+| Integrator outputs from their best line, hot die with low MIM (project row) | at most 0.3 | 0.0060706 | % | ss_cold temp=125 vdd=1.62 | core extracted, integrator schematic | met |
+| Span at OUT over the rms noise of OUT at the end of the integration, .noise estimate (project row) | at least 72 | 73.605 | dB | ss_hot x=0.4 | core extracted, integrator schematic | met |
+| Equipotential loop phase margin at both span ends, drawn core (`signoff/yelmir_core.toml`) | at least 50 | 62.773 | deg | ss_cold x=0.4 | core extracted | met |
+
+Both planted faults are caught in these runs: the Miller capacitor wired past its nulling
+resistor fails the phase margin row, and the Miller capacitor drawn with its plates exchanged
+fails LVS.
+
+Runs too long for CI are recorded in `results/`: the shortest benches at 40 corner crossings
+(`make crossings`, `results/crossings.rst`, every figure met, worst phase margin 62.4 deg at ss,
+1.98 V, -40 C, low passives, x = +0.4) and the linearity bench with 200 mismatch samples at tt
+(`make mismatch`, `results/mismatch.rst`). `make margins` writes the least saturation margin of
+every signal-path transistor at every corner and both span ends to `doc/margins.rst`, on the
+schematic netlists.
 
 ## Commands
 
@@ -64,19 +95,26 @@ off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pendin
 | Command | What it does |
 |---|---|
 | `make channel` | Runs the whole channel at the typical corner and prints the four outputs (`out_xm020` to `out_xp040`, volts) and `line_error_pct` |
+| `make layout` | Draws the core into `build/gds/yelmir_core.gds` with `$PYTHON_EXE` (a Python with the klayout module) |
+| `make plots` | Renders the layout to `doc/layout.png` |
 | `make margins` | Simulates the whole channel at every corner and both span ends, and writes the least saturation margin of every signal-path transistor to `doc/margins.rst`. It fails when a run fails or a device keeps less than 50 mV |
-| `make test` | Runs the measurement tests and then `signoff run signoff/yelmir.toml`, as CI does |
+| `make crossings` | Runs the shortest benches at 40 crossing corners and writes `results/crossings.rst`, misses included |
+| `make mismatch` | Runs the linearity bench with 200 fixed-seed mismatch samples at tt and writes `results/mismatch.rst` |
+| `make test` | Runs the measurement tests, draws the layout and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, as CI does |
 
 Each builds a Python environment in `build/venv` from `requirements.txt` first. ngspice 45,
-`signoff` and the SKY130 kit under `PDK_ROOT` must be on the machine.
+Magic, Netgen, `signoff`, a Python with the klayout module in `PYTHON_EXE`, and the SKY130 kit
+under `PDK_ROOT` must be on the machine.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `ip/` | Hand-written SPICE subcircuits, one block a file, with `yelmir.spice` as the top level |
+| `layout/` | The core's drawing script and the script that renders it to a PNG |
 | `benches/` | ngspice testbenches, one for each bench of `signoff/yelmir.toml`, and their shared fixture |
-| `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches, and `margins.py` behind `make margins` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/` |
-| `doc/` | Design review, design notes and the saturation margins that `make margins` records |
+| `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches, `margins.py` behind `make margins` and `records.py` behind `make crossings` and `make mismatch` |
+| `signoff/` | The two sign-off configurations (`yelmir.toml` for every row, `yelmir_core.toml` for the drawn core), the locked limits and the pending list |
+| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `results/` | Records of runs too long for CI |
+| `doc/` | Design review, design notes, the saturation margins that `make margins` records and the layout picture |
