@@ -11,7 +11,7 @@ CONFIG := signoff/yelmir.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/yelmir_core.gds
 
-.PHONY: all env channel layout plots margins crossings mismatch test pytest signoff clean
+.PHONY: all env channel layout plots margins crossings mismatch wires test pytest signoff clean
 
 all: test
 
@@ -40,6 +40,9 @@ crossings: env layout
 
 mismatch: env layout
 	$(PYTHON) -m yelmir.records mismatch -j 8
+
+wires: env layout
+	$(PYTHON) -m yelmir.records wires -j 3
 
 # saturation margin of every signal-path transistor, five corners and both span ends
 margins: env

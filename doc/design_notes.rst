@@ -277,6 +277,22 @@ Corner contacts of the tie rings
    The first licons of two sides of a ring met at a corner 0.12 um apart. Ring contacts now
    start 1 um from each corner.
 
+Wire resistance in the matched array
+   ``signoff run`` extracts capacitance only, so a first check extracted the core with wire
+   resistance too (``parasitics = "rc"`` on a scratch configuration, linearity bench at tt).
+   On the first drawing the gain error went from 0.15 % to 0.93 % and the
+   offset from -0.0001 to -0.0016. Three drops did it. The amplifier's second-stage current
+   flows in GREF between its two output devices, and the Mref/10 gate switch took GREF there,
+   0.25 mV below the Mref gates. The Mref arm current along the VDD tracks of the unit rows
+   moved the copies' sources against their arm groups by about 65 uV over the span. The arm
+   currents along the 0.4 um drain tracks moved the arm units' drains by 2.4 mV over the span
+   but not their copies', which bent the transfer (0.055 % nonlinearity). The gate switch now
+   sits in the unit array on the units' own GREF track, IREF is labelled where the input
+   current enters, a met3 sheet over the unit array holds every unit source at one level, and
+   the supply and arm drain tracks are 3 um wide. The same check then gives 0.0149 %
+   nonlinearity, -0.00046 offset and 0.14 % gain error, against 0.0162 %, -0.00014 and
+   0.15 % with capacitance only. ``make wires`` repeats it at three corners.
+
 Testbenches
 -----------
 

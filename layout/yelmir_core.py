@@ -54,9 +54,19 @@ IMPLANT = 0.125
 STUB = 0.26
 VIA = 0.15
 TRACK = 0.40
-TRACK_PITCH = 0.80
+TRACK_SPACE = 0.40
 COLUMN = 0.60
-COLUMN_PITCH = 1.20
+COLUMN_SPACE = 0.60
+# The supplies carry the summed source currents of the matched units, so their tracks and
+# columns are wide enough to keep the drop along a row well under a millivolt. The arm drains
+# are wide too, because a drop there that follows the arm current moves the arm units' drain
+# voltage but not their copy's, which bends the transfer.
+WIDE = {"vdd": 3.0, "vss": 3.0, "xexc.din": 3.0, "xexc.dexc": 3.0, "xcopy.dref": 3.0}
+# The input diode's current enters IREF at the bottom and leaves at the input cascodes, below
+# the unit array, so none of it flows past the gate taps of the units.
+LOW_LABELS = {"iref"}
+MIM_GROUP = "cascodes"
+PLANE_GROUP = "units"
 RING_SPACE = 1.2
 
 
@@ -367,7 +377,7 @@ def draw_rows(canvas, devices, rows, x0):
                 y += 2 * RING_SPACE
             groups.append([row.group, y - RING_SPACE, y, x0])
         gate_nets = {devices[slot.device].nets[1] for slot in row.slots if devices[slot.device].kind.startswith(("pfet", "nfet"))}
-        gate_height = (len(gate_nets) + 1) * TRACK_PITCH + 1.0
+        gate_height = channel_height(gate_nets) + 2.0
         base = y + gate_height
         x = x0 + (row.indent if row.indent != "half" else piece_width(devices, row.slots[0]) / 2)
         placed = []
@@ -395,10 +405,10 @@ def draw_rows(canvas, devices, rows, x0):
         channels.append(Channel(base - 1.0 + min(shape.bottom for shape in placed), down_stubs, up=False))
         up_nets = {stub.net for stub in up_stubs}
         channels.append(Channel(top + 0.6, up_stubs, up=True))
-        y = top + 0.6 + (len(up_nets) + 1) * TRACK_PITCH + 0.6
+        y = top + 0.6 + channel_height(up_nets) + 1.0
         groups[-1][2] = y
         groups[-1][3] = max(groups[-1][3], x)
-    rings = [(x0 - RING_SPACE, low, right + RING_SPACE, high + RING_SPACE) for _, low, high, right in groups]
+    rings = {name: (x0 - RING_SPACE, low, right + RING_SPACE, high + RING_SPACE) for name, low, high, right in groups}
     return channels, drawn, y + RING_SPACE, rings
 
 
@@ -427,6 +437,14 @@ def draw_ring(canvas, x1, y1, x2, y2):
                 canvas.square(LICON, sx1 + half, sy1 + along, CONTACT)
 
 
+def track_width(net):
+    return WIDE.get(net, TRACK)
+
+
+def channel_height(nets):
+    return sum(track_width(net) + TRACK_SPACE for net in nets)
+
+
 @dataclass
 class Channel:
     edge: float          # the row side of the channel
@@ -436,9 +454,11 @@ class Channel:
 
     def assign(self):
         order = sorted({stub.net for stub in self.stubs}, key=lambda net: min(stub.x for stub in self.stubs if stub.net == net))
-        step = TRACK_PITCH if self.up else -TRACK_PITCH
-        for index, net in enumerate(order):
-            self.tracks[net] = self.edge + step * (index + 0.5) + (0.2 if self.up else -0.2)
+        side = 1 if self.up else -1
+        offset = TRACK_SPACE
+        for net in order:
+            self.tracks[net] = self.edge + side * (offset + track_width(net) / 2)
+            offset += track_width(net) + TRACK_SPACE
 
 
 def route(canvas, channels, columns):
@@ -452,19 +472,34 @@ def route(canvas, channels, columns):
         for net, y in channel.tracks.items():
             xs = [stub.x for stub in channel.stubs if stub.net == net]
             left = min(xs) - 0.2
+            half = track_width(net) / 2
             if net in columns:
-                left = columns[net] - 0.3
-                canvas.square(VIA2, columns[net], y, 0.2)
-            canvas.box(MET2, left, y - TRACK / 2, max(xs) + 0.2, y + TRACK / 2)
+                left = columns[net] - column_width(net) / 2
+                via_array(canvas, VIA2, columns[net], y, column_width(net) - 0.2, 2 * half - 0.2, 0.2, 0.2)
+            canvas.box(MET2, left, y - half, max(xs) + 0.2, y + half)
+
+
+def column_width(net):
+    return WIDE.get(net, COLUMN)
+
+
+def via_array(canvas, layer, x, y, width, height, size, space):
+    """As many vias as fit in a width by height box around (x, y)."""
+    across = max(1, int((width - size) / (size + space)) + 1)
+    up = max(1, int((height - size) / (size + space)) + 1)
+    for i in range(across):
+        for j in range(up):
+            canvas.square(layer, x + (i - (across - 1) / 2) * (size + space), y + (j - (up - 1) / 2) * (size + space), size)
 
 
 def draw_columns(canvas, channels, columns, ports, extra):
     for net, x in columns.items():
         ys = [channel.tracks[net] for channel in channels if net in channel.tracks] + extra.get(net, [])
-        low, high = min(ys) - 0.5, max(ys) + 0.5
-        canvas.box(MET3, x - COLUMN / 2, low, x + COLUMN / 2, high)
+        reach = track_width(net) / 2 + 0.3
+        low, high = min(ys) - reach, max(ys) + reach
+        canvas.box(MET3, x - column_width(net) / 2, low, x + column_width(net) / 2, high)
         if net in ports:
-            canvas.text(MET3_LABEL, net.upper(), x, high - 0.3)
+            canvas.text(MET3_LABEL, net.upper(), x, low + 0.3 if net in LOW_LABELS else high - 0.3)
 
 
 def fit(device, height, widest=25.0):
@@ -513,7 +548,7 @@ def floorplan(devices):
 
     rows = [
         row(["xcopy.xsin1", "xcopy.xsout1", "xamp.xn3a", "xamp.xn4a", "xcopy.xsinc", "xcopy.xsoutc", "xcopy.xsoff",
-             "xexc.xexcen", "xcopy.xrefen", "xcopy.xdivtn", "xcopy.xtien", "xamp.xnen"], 44, "nmos", 0.6),
+             "xexc.xexcen", "xcopy.xrefen", "xcopy.xtien", "xamp.xnen"], 44, "nmos", 0.6),
         row(["xcopy.xsout2", "xcopy.xsin2", "xamp.xn4b", "xamp.xn3b", "xamp.xn5"], 44, "nmos", 0.6),
         row(["xbias.xnref", "xbias.xcpsink", "xbias.xab", "xbias.xabsw", "xbias.xcnrep", "xbias.xcntop1", "xbias.xcntop2",
              "xbias.xcnn", "xbias.xcnoff", "xbias.xcpn", "xbias.xcprn", "xbias.xinvn", "xbias.xcpres", "xbias.xcptap",
@@ -521,15 +556,19 @@ def floorplan(devices):
         row(["xamp.xp1a", "xamp.xp2a"], 44, "pair"),
         row(["xamp.xp2b", "xamp.xp1b"], 44, "pair"),
         row(["xamp.xpb", "xamp.xpt", "xamp.xp6", "xamp.xpen", "xbias.xinvp", "xbias.xcpp", "xbias.xcpoff", "xbias.xcprp",
-             "xbias.xcproff", "xbias.xcnp", "xcopy.xdivtp", "xcopy.xdivoff", "xcopy.xtiep", "xbias.xcnsrc", "xbias.xcptop",
+             "xbias.xcproff", "xbias.xcnp", "xcopy.xtiep", "xbias.xcnsrc", "xbias.xcptop",
              "xbias.xcprep"], 44, "bias"),
         row(outers, 88, "cascodes"),
         row(cascodes[:half], 88, "cascodes"),
         row(cascodes[half:], 88, "cascodes"),
     ]
-    pitch = None
+    # The Mref/10 gate switch takes GREF from the units' own gate track. The amplifier's
+    # second-stage current flows in GREF between its two output devices, and a tap there sat
+    # 0.25 mV below the Mref gates.
     for line in array:
         names = [dummy(devices, line[0])] + line + [dummy(devices, line[0])]
+        if len(line) == 12:
+            names += ["xcopy.xdivtp", "xcopy.xdivoff", "xcopy.xdivtn"]
         unit = row(names, 50, "units")
         if len(line) == 11:
             unit.indent = "half"
@@ -553,10 +592,10 @@ def build(out=None, devices=None, rows=None, name="yelmir_core", ports=PORTS):
     plate_nets = [net for capacitor in capacitors for net in plates(capacitor)]
     spine = sorted(net for net in appearances if (appearances[net] > 1 or net in port_nets) and net not in plate_nets)
     columns = {}
-    x = -1.0
+    x = -0.7
     for net in reversed(spine + plate_nets):
-        columns[net] = x
-        x -= 2.0 if net in plate_nets else COLUMN_PITCH
+        columns[net] = x - column_width(net) / 2
+        x -= column_width(net) + (1.4 if net in plate_nets else COLUMN_SPACE)
 
     canvas = Canvas(name)
     channels, drawn, height, rings = draw_rows(canvas, devices, rows, 0.0)
@@ -567,11 +606,11 @@ def build(out=None, devices=None, rows=None, name="yelmir_core", ports=PORTS):
         channel.assign()
     route(canvas, channels, columns)
 
-    # Miller capacitor over the unit array, the last group
+    # Miller capacitor over the arm cascodes
     extra = {}
     for capacitor in capacitors:
         top_net, bottom_net = plates(capacitor)
-        x1, y1, x2, y2 = rings[-1]
+        x1, y1, x2, y2 = rings[MIM_GROUP]
         pitch = capacitor.params["w"] + 0.84
         across = min(int(capacitor.params.get("m", 1)), int((x2 - 3.0) / pitch))
         tall = 0.4 + -(-int(capacitor.params.get("m", 1)) // across) * pitch - 0.84
@@ -582,14 +621,28 @@ def build(out=None, devices=None, rows=None, name="yelmir_core", ports=PORTS):
         canvas.square(VIA3, columns[top_net], y - 4.0, 0.2)
         extra.setdefault(bottom_net, []).append(y)
         extra.setdefault(top_net, []).append(y - 4.0)
+    # VDD plane over the unit array
+    # The sources of the matched units draw their current along the VDD tracks, and the drop
+    # there moved with x and differed between the copies in the middle and their arm groups.
+    # A met3 sheet, stitched to each VDD track, holds every unit source at one level.
+    x1, y1, x2, y2 = rings[PLANE_GROUP]
+    canvas.box(MET3, 1.5, y1 + 0.5, x2 - 0.5, y2 - 0.5)
+    for channel in channels:
+        y = channel.tracks.get("vdd")
+        if y is None or not y1 < y < y2:
+            continue
+        xs = [stub.x for stub in channel.stubs if stub.net == "vdd"]
+        for x in range(int(max(3.0, min(xs))), int(max(xs) - 2.0), 10):
+            via_array(canvas, VIA2, x + 1.0, y, 1.8, track_width("vdd") - 0.2, 0.2, 0.2)
+
     # substrate-tie rings, each strapped to VSS at its lower left corner
-    for x1, y1, x2, y2 in rings:
+    for x1, y1, x2, y2 in rings.values():
         draw_ring(canvas, x1, y1, x2, y2)
         x, y = x1 + TAP_WIDTH / 2, y1 + TAP_WIDTH / 2
         canvas.square(MCON, x, y, CONTACT)
         canvas.box(MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         canvas.square(VIA1, x, y, VIA)
-        canvas.box(MET2, columns["vss"] - 0.3, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+        canvas.box(MET2, columns["vss"] - column_width("vss") / 2, y - TRACK / 2, x + 0.2, y + TRACK / 2)
         canvas.square(VIA2, columns["vss"], y, 0.2)
         extra.setdefault("vss", []).append(y)
     draw_columns(canvas, channels, columns, port_nets, extra)
