@@ -246,11 +246,11 @@ Layout
 The entries below come from ``signoff run`` with ``--only drc,lvs`` on a scratch analog
 configuration of the core, while the drawing script was written.
 
-The core came out at 338 um by 832 um, about three times the area that the plan expected.
-Every row of devices has a met2 channel above and below it, every device piece has a tap on
-each side, and the cascodes grew to 352/2 in the margin repair. A second column of device
-groups would make the block squarer but would need a second spine, so it was left for a later
-revision.
+The core came out at 362 um by 909 um, about three and a half times the area that the plan
+expected. Every row of devices has a met2 channel above and below it, every device piece has a
+tap on each side, the supply and arm drain tracks are 3 um wide, and the cascodes grew to
+352/2 in the margin repair. A second column of device groups would make the block squarer but
+would need a second spine, so it was left for a later revision.
 
 Diffusion too far from a tap
    Magic's latch-up rules (LU.2, LU.3) flagged 20 um gates with a tap on one side only, since

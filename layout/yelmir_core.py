@@ -1,6 +1,5 @@
 """Yelmir bridge core layout, drawn from SKY130 layers with klayout.db."""
 
-import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path

@@ -103,7 +103,6 @@ def crossings(folder, cores, rerun=True):
     rows = list(csv.DictReader(values.open()))
     limits = {name: (bound, limit, unit) for name, _, bound, limit, unit, _ in CROSSING_ROWS}
     corners = [corner["name"] for corner in crossing_corners()]
-    found = {(row["row"], row["where"]) for row in rows}
 
     lines = [
         "Corner crossings",

@@ -32,13 +32,14 @@ OUT = 0.9 V − (2 us / 15 pF)·IOUT at the end of each integration, from 1.17 V
 ## Layout
 
 The bridge core (`yelmir_core`) is drawn by `layout/yelmir_core.py`, which CI runs before the
-sign-off. It is 338 um by 832 um. From the bottom up it holds the NMOS rows (the subtraction
+sign-off. It is 362 um by 909 um. From the bottom up it holds the NMOS rows (the subtraction
 mirror and the amplifier's load, each as a cross-coupled quad), the amplifier's input pair as a
-cross-coupled quad, the PMOS bias row, the outer and inner arm cascodes, and the common-centroid
-array of the 34 matched PMOS units with dummies at both ends. The 88 pF Miller capacitor lies
-over the unit array on met3 and met4. Each device group sits in a substrate-tie ring, and the
-nets run in met2 channels between the rows and on a met3 spine on the left edge, where the
-ports are labelled. The integrator stays a schematic.
+cross-coupled quad, the PMOS bias row, the outer and inner arm cascodes in the column order of
+their units, and the common-centroid array of the 34 matched PMOS units with dummies at both
+ends. The 88 pF Miller capacitor lies over the cascodes on met3 and met4, and a met3 sheet over
+the unit array holds every unit source at one level. Each device group sits in a substrate-tie
+ring, and the nets run in met2 channels between the rows and on a met3 spine on the left edge,
+where the ports are labelled. The integrator stays a schematic.
 
 ![Layout of yelmir_core](doc/layout.png)
 
@@ -79,12 +80,21 @@ Both planted faults are caught in these runs: the Miller capacitor wired past it
 resistor fails the phase margin row, and the Miller capacitor drawn with its plates exchanged
 fails LVS.
 
-Runs too long for CI are recorded in `results/`: the shortest benches at 40 corner crossings
-(`make crossings`, `results/crossings.rst`, every figure met, worst phase margin 62.4 deg at ss,
-1.98 V, -40 C, low passives, x = +0.4) and the linearity bench with 200 mismatch samples at tt
-(`make mismatch`, `results/mismatch.rst`). `make margins` writes the least saturation margin of
-every signal-path transistor at every corner and both span ends to `doc/margins.rst`, on the
-schematic netlists.
+Runs too long for CI are recorded in `results/`, each with the command that wrote it:
+
+- `make crossings` (`results/crossings.rst`) runs the shortest benches at 40 corner crossings.
+  Every figure is met. The worst phase margin is 62.0 deg at ss, 1.98 V, -40 C, low passives,
+  x = +0.4, and the worst nonlinearity 0.039 % at the same corner.
+- `make mismatch` (`results/mismatch.rst`) runs the linearity bench with 200 fixed-seed
+  mismatch samples at tt. The offset's mean plus and minus 3 sigma spans -0.0089 to 0.0083,
+  the gain error's -0.15 to 0.45 %, and the worst nonlinearity is 0.027 %.
+- `make wires` (`results/wire_resistance.rst`) runs the linearity bench at tt, ss_cold and
+  ff_hot with the core extracted with wire resistance as well, since `signoff run` extracts
+  capacitance only. Nonlinearity, offset and gain error stay within 0.003 %, 0.0004 and 0.02 %
+  of the capacitance-only figures.
+
+`make margins` writes the least saturation margin of every signal-path transistor at every
+corner and both span ends to `doc/margins.rst`, on the schematic netlists.
 
 ## Commands
 
@@ -100,6 +110,7 @@ off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pendin
 | `make margins` | Simulates the whole channel at every corner and both span ends, and writes the least saturation margin of every signal-path transistor to `doc/margins.rst`. It fails when a run fails or a device keeps less than 50 mV |
 | `make crossings` | Runs the shortest benches at 40 crossing corners and writes `results/crossings.rst`, misses included |
 | `make mismatch` | Runs the linearity bench with 200 fixed-seed mismatch samples at tt and writes `results/mismatch.rst` |
+| `make wires` | Runs the linearity bench at three corners with the core extracted with and without wire resistance, and writes `results/wire_resistance.rst` |
 | `make test` | Runs the measurement tests, draws the layout and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, as CI does |
 
 Each builds a Python environment in `build/venv` from `requirements.txt` first. ngspice 45,
@@ -113,7 +124,7 @@ under `PDK_ROOT` must be on the machine.
 | `ip/` | Hand-written SPICE subcircuits, one block a file, with `yelmir.spice` as the top level |
 | `layout/` | The core's drawing script and the script that renders it to a PNG |
 | `benches/` | ngspice testbenches, one for each bench of `signoff/yelmir.toml`, and their shared fixture |
-| `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches, `margins.py` behind `make margins` and `records.py` behind `make crossings` and `make mismatch` |
+| `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches, `margins.py` behind `make margins` and `records.py` behind `make crossings`, `make mismatch` and `make wires` |
 | `signoff/` | The two sign-off configurations (`yelmir.toml` for every row, `yelmir_core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `results/` | Records of runs too long for CI |
