@@ -331,8 +331,9 @@ figures are from the development decks of each block, except those that name a b
   on the merged design).
 - The amplifier's white noise is about 40 nV/rtHz at 125 C against the 30 nV/rtHz that the
   noise budget assumed, 34 nV/rtHz of it from the NMOS mirror load (.noise of the noise bench
-  at ss_hot, 10 kHz). A narrower load only helps once the bias current of XP6 is quieter,
-  since about 8 % of the output noise power comes from Xnref and Xab in core_bias through XP6.
+  at ss_hot, 10 kHz). A narrower load only helps once the bias current of XP6 is quieter.
+  About 8 % of the output noise power came from Xnref and Xab in core_bias through XP6 in
+  those runs, before both went to L = 20 in the margin repair.
   The noise row is met with 1.97 dB to spare at ss_hot (73.97 dB in the whole run of
   ``signoff/yelmir.toml`` with the core extracted).
 - The subtraction mirror input reaches 0.83 V at ss_hot, which leaves the Mexc/10 cascode
@@ -340,7 +341,7 @@ figures are from the development decks of each block, except those that name a b
 - About 5 nA leaks into SUM at ff_hot while EN is low, which matters once a second core shares
   SUM.
 - The core's current noise alone allows 73.97 dB at OUT, and the integrator brings the
-  ``output_noise`` row to 73.61 dB at ss_hot (141, 29 and 30 uV from the core, the OTA and
+  ``output_noise`` row to 73.60 dB at ss_hot (141, 29 and 30 uV from the core, the OTA and
   reset, whole run of ``signoff/yelmir.toml``). The core part counts the band from 10 Hz to
   250 kHz, as the specification's noise row does. Counting its sinc-weighted noise up to
   10 MHz as well added 12 % to it on the first core (development run at ss_hot), which would

@@ -47,38 +47,40 @@ The picture is made by `make plots` (`layout/plot.py`) from the GDS that `make l
 
 ## Results
 
-Every figure below comes from one whole run of each configuration on 2026-12-24,
-`signoff run signoff/yelmir.toml` and `signoff run signoff/yelmir_core.toml`, copied from the
-tables that they wrote to `build/signoff/NAME/spec/table.md`. Worst is the worst figure over the
-corners, span ends and mismatch samples that the row asks for. In the runs of
-`signoff/yelmir.toml` the core is Magic's extraction of the drawn layout and the integrator is
-its schematic. signoff's own table calls such a run "met on the schematic", since one of its
-cells is a schematic. The model rows are not measured yet, and `signoff/pending` lists them with
-every other part not built yet, so that configuration ends in SIGNOFF OPEN. The drawn core's own
-configuration, with DRC in both decks, LVS, extraction and its loop row, ends in SIGNOFF PASS.
+Every figure below comes from the CI script (`.ci/run`) run on 2026-12-24 in a clean clone
+with an empty HOME, which ran `signoff run signoff/yelmir.toml` and
+`signoff run signoff/yelmir_core.toml` whole, and was copied from the tables that they wrote
+to `build/signoff/NAME/spec/table.md`. Worst is the worst figure over the corners, span ends
+and mismatch samples that the row asks for. In the runs of `signoff/yelmir.toml` the core is
+Magic's extraction of the drawn layout (capacitance only) and the integrator is its
+schematic. signoff's own table calls such a run "met on the schematic", since one of its cells
+is a schematic. The model rows are not measured yet, and `signoff/pending` lists them with
+every other part not built yet, so that configuration ends in SIGNOFF OPEN. The drawn core's
+own configuration, with DRC in both decks, LVS, extraction, its loop row and its fault, ends in
+SIGNOFF PASS.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span, typical | at most 0.3 | 0.0070108 | % | tt | core extracted, integrator schematic | met |
-| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span | at most 0.3 | 0.014038 | % | ff_cold | core extracted, integrator schematic | met |
+| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span, typical | at most 0.3 | 0.007026 | % | tt | core extracted, integrator schematic | met |
+| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span | at most 0.3 | 0.01405 | % | ff_cold | core extracted, integrator schematic | met |
 | End-point nonlinearity of the output current at SUM, reset closed, % of span | at most 0.1 | 0.031021 | % | ff_cold | core extracted, integrator schematic | met |
-| Offset referred to x, before trim, mean and 3 sigma | at least -0.015, at most 0.015 | 0.0090861 |  | tt, 3sigma of 30 samples | core extracted, integrator schematic | met |
-| Gain error of the output current, before trim, mean and 3 sigma | at least -1.5, at most 1.5 | 0.57623 | % | tt, 3sigma of 30 samples | core extracted, integrator schematic | met |
-| Equipotential loop phase margin at both span ends | at least 50 | 62.773 | deg | ss_cold x=0.4 | core extracted, integrator schematic | met |
-| Span over rms output current noise, 10 Hz to 250 kHz, sinc-weighted 2 us integration, .noise estimate | at least 72 | 73.972 | dB | ss_hot | core extracted, integrator schematic | met |
+| Offset referred to x, before trim, mean and 3 sigma | at least -0.015, at most 0.015 | -0.0089978 |  | tt, 3sigma of 30 samples | core extracted, integrator schematic | met |
+| Gain error of the output current, before trim, mean and 3 sigma | at least -1.5, at most 1.5 | 0.44728 | % | tt, 3sigma of 30 samples | core extracted, integrator schematic | met |
+| Equipotential loop phase margin at both span ends | at least 50 | 62.467 | deg | ss_cold x=0.4 | core extracted, integrator schematic | met |
+| Span over rms output current noise, 10 Hz to 250 kHz, sinc-weighted 2 us integration, .noise estimate | at least 72 | 73.969 | dB | ss_hot | core extracted, integrator schematic | met |
 | Supply current including the Iref mirror, 1.8 V, 27 C, x = +0.4, each process | at most 1.1 | 0.72792 | mA | ff_hot temp=27 vdd=1.8 x=0.4 | core extracted, integrator schematic | met |
 | Integrator OTA phase margin with reset closed | at least 50 | 61.142 | deg | ss_cold | integrator schematic | met |
-| Settling of the output current to 0.1 % of span after EN rises | at most 20 | 13.994 | us | ff_hot x=-0.2 | core extracted, integrator schematic | met |
+| Settling of the output current to 0.1 % of span after EN rises | at most 20 | 14.059 | us | ff_hot x=-0.2 | core extracted, integrator schematic | met |
 | Model against transistors on the four integrator outputs, % of span | at most 0.2 |  | % |  | | not measured, pending |
 | Dynamic range on the model (stretch) | at least 80 |  | dB |  | | not measured |
 | End-point nonlinearity, stretch goal | at most 0.05 | 0.031021 | % | ff_cold | core extracted, integrator schematic | met (stretch) |
-| Integrator outputs from their best line, hot die with low MIM (project row) | at most 0.3 | 0.0060706 | % | ss_cold temp=125 vdd=1.62 | core extracted, integrator schematic | met |
-| Span at OUT over the rms noise of OUT at the end of the integration, .noise estimate (project row) | at least 72 | 73.605 | dB | ss_hot x=0.4 | core extracted, integrator schematic | met |
-| Equipotential loop phase margin at both span ends, drawn core (`signoff/yelmir_core.toml`) | at least 50 | 62.773 | deg | ss_cold x=0.4 | core extracted | met |
+| Integrator outputs from their best line, hot die with low MIM (project row) | at most 0.3 | 0.0060473 | % | ss_cold temp=125 vdd=1.62 | core extracted, integrator schematic | met |
+| Span at OUT over the rms noise of OUT at the end of the integration, .noise estimate (project row) | at least 72 | 73.602 | dB | ss_hot x=0.4 | core extracted, integrator schematic | met |
+| Equipotential loop phase margin at both span ends, drawn core (`signoff/yelmir_core.toml`) | at least 50 | 62.467 | deg | ss_cold x=0.4 | core extracted | met |
 
 Both planted faults are caught in these runs: the Miller capacitor wired past its nulling
 resistor fails the phase margin row, and the Miller capacitor drawn with its plates exchanged
-fails LVS.
+fails LVS. The CI script took 5 minutes on 8 cores.
 
 Runs too long for CI are recorded in `results/`, each with the command that wrote it:
 
