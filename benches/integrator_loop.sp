@@ -10,6 +10,8 @@ Vrst rst_source 0 {vdd}
 Rrst rst_source rst 1k
 Ven en_source 0 {vdd}
 Ren en_source en 1k
+* The core's Xib, a long PMOS unit, feeds IBIAS. Its output resistance is far above the
+* 1/gm of XMB0, so an ideal current stands for it in this block bench.
 Ibias 0 ibias 10u
 
 * reset loop with the probe at the OTA output
@@ -28,6 +30,8 @@ Xcap8 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 Xcap9 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 Xcap10 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 Cload out 0 2p
+* The core's wiring on IOUT extracts to 0.16 pF, its two cascode drains add their junctions,
+* and a second core will add its own. The margin moves by under 1.3 deg between 0.5 and 6 pF.
 Csum sum 0 3p
 
 * switch resistance at 0.9 V

@@ -18,8 +18,9 @@ Single cascodes on the arms
 
 Cascodes in triode at ff_hot
    The first bias put the Mref/10 and input cascodes into triode at ff_hot, which gave -7.7 nA
-   of offset and 2.4 nA of nonlinearity. The cascodes are now 176/2, in weak inversion, and the
-   triode top device of the cascode bias is 16 um wide.
+   of offset and 2.4 nA of nonlinearity. The cascodes went to 176/2, in weak inversion, and the
+   triode top device of the cascode bias to 16 um wide. Both grew again in the margin repair
+   below.
 
 Slow start-up with EN at the cascode gates
    Switching the arm cascode gate line (60 to 90 pF) from a 5 uA bias left IOUT unsettled after
@@ -68,7 +69,8 @@ Wider units cost noise and phase margin
    and gm(Mref)·Rref grow with W/L. The 50/17.6 units cost about 0.2 dB. It is won back by a
    16 um Mref/10 gate switch, whose Ron noise reached the copy gate (0.06 dB), and by a
    quieter amplifier bias reference: Xnref, Xab and Xcpsink at L = 20, and the reference at
-   10 uA, 1:1 with Xab (0.16 dB). The noise row is now 72.66 dB and the phase margin 56.5 deg.
+   10 uA, 1:1 with Xab (0.16 dB). With the first amplifier the noise row came to 72.66 dB and
+   the phase margin to 56.5 deg. The amplifier's noise rework below raised both.
 
 Inner node named like a port
    ngspice ignores case, so an inner node iref merged with the port IREF and the input current
@@ -208,15 +210,17 @@ Noise at OUT from the input shunt
    72 dB project row, with 163 uV from the core, 81 uV from the OTA during the integration and
    49 uV held at reset. The shunt is gone. The pair runs at 100 uA (gm about 1.9 mS at
    ss_hot), the bleeds carry 77 uA each at a large overdrive, and 30 pF of MIM on OUT sets the
-   crossing at 6.5 to 11.4 MHz with 61 to 68 deg of margin. The same command now gives
-   72.37 dB, with 164, 29 and 31 uV.
+   crossing at 6.5 to 11.4 MHz with 61 to 68 deg of margin. The same command gave 72.37 dB
+   with the first core (164, 29 and 31 uV), and the clean-clone CI run of the final design
+   gives 73.60 dB (141, 29 and 30 uV) with the quieter core extracted.
 
 Load capacitance in the SUM error
    The OTA also supplies the ramp current of its load, so SUM moves by about
    IOUT(1 + 32 pF / Cf) / Gm during the integration, and the larger Gm cuts the error less than
    it cuts 1/Gm. At x = +0.4, OUT ends 10.0 mV above 0.9 V - 2 us IOUT / 15 pF at tt and
-   11.9 mV at 125 C (``signoff sim signoff/yelmir.toml output_noise --corner tt --at x=0.4``,
-   with ``--at temp=125`` for the second, from out_xp040 and iout_xp040). The first cut gave
+   11.8 mV at 125 C (``signoff sim signoff/yelmir.toml output_noise --corner tt --at x=0.4``,
+   with ``--at temp=125`` for the second, from out_xp040 and iout_xp040, on the final design
+   with the core extracted). The first cut gave
    12.2 and 14.3 mV in a development deck. About 3.6 mV of it does not depend on x and comes
    from the switch's charge when reset opens. A 12 pF load cuts the x-dependent part by 40 %,
    but the noise row then falls to 71.8 dB and the margin to 45 deg, so the load stays at 30 pF
@@ -272,6 +276,11 @@ Contacts 5 nm short
    Device pieces placed at odd multiples of 2.5 nm snapped each contact edge on its own, so
    some licon and mcon came out 0.165 um wide (licon.1, mcon.1) or 0.165 um apart (licon.2).
    Contact centres and device origins are now snapped before the edges are drawn.
+
+Miller top plate left open
+   The met4 strap from the RZ column stopped at x = 1.0 um after the capacitor array moved
+   1.5 um to the right, so LVS found the capm plate and the nulling resistor end as two nets.
+   The strap now reaches 3.0 um, over the met4 sheet.
 
 Corner contacts of the tie rings
    The first licons of two sides of a ring met at a corner 0.12 um apart. Ring contacts now
@@ -336,8 +345,9 @@ figures are from the development decks of each block, except those that name a b
   those runs, before both went to L = 20 in the margin repair.
   The noise row is met with 1.97 dB to spare at ss_hot (73.97 dB in the whole run of
   ``signoff/yelmir.toml`` with the core extracted).
-- The subtraction mirror input reaches 0.83 V at ss_hot, which leaves the Mexc/10 cascode
-  115 mV of margin at ff_hot. A lower VCPC for the copy cascodes takes from that margin.
+- The subtraction mirror input reaches 0.83 V at ss_hot (amplifier development deck). The
+  Mexc/10 cascode keeps 208 mV at ff_hot after the margin repair (``make margins``), and a
+  lower VCPC for the copy cascodes takes from that margin.
 - About 5 nA leaks into SUM at ff_hot while EN is low, which matters once a second core shares
   SUM.
 - The core's current noise alone allows 73.97 dB at OUT, and the integrator brings the

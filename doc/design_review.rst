@@ -120,7 +120,7 @@ covered as follows.
        integral. At tt, x = +0.4, OUT ended 11.4 mV above 0.9 V - 2 us IOUT/15 pF
      - moderate
      - The larger Gm cuts the part that depends on x, but the OTA now also drives the ramp of
-       its 30 pF load. OUT ends 10.0 mV above the ideal at tt and 11.9 mV at 125 C, of which
+       its 30 pF load. OUT ends 10.0 mV above the ideal at tt and 11.8 mV at 125 C, of which
        3.6 mV does not depend on x (Integrator section of the design notes). The model will
        carry the rest
      - the model agreement row, once the model is built
