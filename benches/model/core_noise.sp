@@ -1,0 +1,19 @@
+* yelmir model block run: output current noise at SUM, reset closed, x = +0.4, 5 Hz to 20 MHz
+.include ../../ip/yelmir.spice
+.include ../fixture.spice
+
+.param x=0.4
+Rref_kelvin ref_k ref 0.5
+Ven en_source 0 {vdd}
+Vrst rst_source 0 {vdd}
+
+* The current in the ammeter is copied to a voltage, since .noise takes a voltage output. H is noiseless.
+Hsum_current sum_current 0 vmeter 1
+
+.control
+set num_threads=1
+noise v(sum_current) Iiref dec 20 5 20Meg
+setplot noise1
+wrdata core_noise.data onoise_spectrum
+.endc
+.end

@@ -1,0 +1,1 @@
+* no models: the broken deck needs none
