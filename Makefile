@@ -11,7 +11,7 @@ CONFIG := signoff/yelmir.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/yelmir_core.gds
 
-.PHONY: all env channel layout plots margins crossings mismatch wires test pytest signoff clean
+.PHONY: all env channel layout plots margins crossings mismatch wires model-records test pytest signoff clean
 
 all: test
 
@@ -43,6 +43,10 @@ mismatch: env layout
 
 wires: env layout
 	$(PYTHON) -m yelmir.records wires -j 3
+
+# the model at the five corners: 601-point transfer, noise spectrum, two-point calibration
+model-records: env layout
+	$(PYTHON) -m yelmir.model_records -j 5
 
 # saturation margin of every signal-path transistor, five corners and both span ends
 margins: env

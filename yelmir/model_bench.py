@@ -120,7 +120,8 @@ def figures(parameters, quality, levels):
     values["opening_step_mv"] = parameters["integrator"]["opening_step"] * 1e3
     for name, value in model.conversion_noise(parameters).items():
         values[f"{name}_uv"] = value * 1e6
-    for name, x in CHANNEL_POINTS.items():
+    for (name, x), level in zip(CHANNEL_POINTS.items(), levels):
+        values[name] = level
         values[f"model_{name}"] = float(model.channel_out(x, parameters))
     return values
 
