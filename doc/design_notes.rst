@@ -302,6 +302,24 @@ Wire resistance in the matched array
    nonlinearity, -0.00046 offset and 0.14 % gain error, against 0.0162 %, -0.00014 and
    0.15 % with capacitance only. ``make wires`` repeats it at three corners.
 
+Model
+-----
+
+Test currents lost across reset
+   The integrator block run first stepped its test current through a vector made with ``let``
+   and read it back after each ``reset``. A transient makes its own plot the current one, so
+   from the second run on the vector was out of reach, ``alterparam`` got no value and every
+   run repeated the first. The deck now steps the current with ``foreach`` over a list of
+   words, which ngspice keeps as variables outside any plot.
+
+Loop peak outside the white plus 1/f density
+   The core's current noise has the equipotential loop's peak near 0.6 MHz and rises again
+   above 5 MHz (core noise block run of the model bench, tt), which a white plus 1/f density
+   cannot follow. The model fits that density over the specification's band, 10 Hz to
+   250 kHz, where it stays within 5.3 % of the simulated power at every corner, and
+   ``results/model_noise.rst`` lists how far it departs above the band. The integration's sinc
+   weights the power there by under 0.41.
+
 Testbenches
 -----------
 
