@@ -20,7 +20,7 @@ from yelmir.records import ROOT, run_signoff
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 POINTS = 601
 DECADES = [10, 100, 1e3, 10e3, 100e3, 1e6, 10e6]
-COUNTS = [1, 4, 16, 64, 256]
+COUNTS = [1, 2, 4, 8, 16, 32, 64, 128, 256]
 NONLINEARITY_LIMIT = 0.1
 LINE_LIMIT = 0.3
 RESULTS = ROOT / "results"
