@@ -11,7 +11,7 @@ CONFIG := signoff/yelmir.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/yelmir_core.gds
 
-.PHONY: all env channel layout plots margins crossings mismatch wires test pytest signoff clean
+.PHONY: all env channel layout plots margins crossings mismatch wires datasheet test pytest signoff clean
 
 all: test
 
@@ -47,6 +47,29 @@ wires: env layout
 # saturation margin of every signal-path transistor, five corners and both span ends
 margins: env
 	$(PYTHON) -m yelmir.margins -j 2
+
+# datasheet curves and figures
+# Each run leaves its command beside its results, since results/datasheet_runs.rst quotes it.
+DATASHEET := build/datasheet
+DATASHEET_RUNS := transfer loop noise startup waveform psrr sensor_faults temperature
+datasheet-transfer: SIM = linearity --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
+datasheet-loop: SIM = loop --corner ss_cold --at x=0.4
+datasheet-noise: SIM = noise --corner ss_hot
+datasheet-startup: SIM = startup --corner tt --at x=0.4
+datasheet-waveform: SIM = waveform --corner tt
+datasheet-psrr: SIM = psrr --corner tt
+datasheet-sensor_faults: SIM = sensor_faults --corner tt
+datasheet-temperature: SIM = linearity --corner tt --at temp=-40,0,27,85,125
+
+# Each run already takes four cores, so the runs go one after another even under make -j.
+.NOTPARALLEL: datasheet
+
+$(addprefix datasheet-,$(DATASHEET_RUNS)): datasheet-%: env layout
+	signoff sim $(CONFIG) $(SIM) --samples 0 -j 4 --out $(DATASHEET)/$*
+	echo "signoff sim $(CONFIG) $(SIM) --samples 0 -j 4 --out $(DATASHEET)/$*" > $(DATASHEET)/$*/command
+
+datasheet: $(addprefix datasheet-,$(DATASHEET_RUNS))
+	$(PYTHON) -m yelmir.sheet plots $(DATASHEET) doc/plots
 
 pytest: env
 	$(PYTHON) -m pytest -q tests

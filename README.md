@@ -94,6 +94,8 @@ Runs too long for CI are recorded in `results/`, each with the command that wrot
   ff_hot with the core extracted with wire resistance as well, since `signoff run` extracts
   capacitance only. Nonlinearity, offset and gain error stay within 0.003 %, 0.0004 and 0.02 %
   of the capacitance-only figures.
+- `make datasheet` (`results/datasheet_runs.rst`) runs the benches behind the datasheet's
+  curves and special cases, at the corners that the table names, and draws `doc/plots/`.
 
 `make margins` writes the least saturation margin of every signal-path transistor at every
 corner and both span ends to `doc/margins.rst`, on the schematic netlists.
@@ -113,6 +115,7 @@ off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pendin
 | `make crossings` | Runs the shortest benches at 40 crossing corners and writes `results/crossings.rst`, misses included |
 | `make mismatch` | Runs the linearity bench with 200 fixed-seed mismatch samples at tt and writes `results/mismatch.rst` |
 | `make wires` | Runs the linearity bench at three corners with the core extracted with and without wire resistance, and writes `results/wire_resistance.rst` |
+| `make datasheet` | Runs the eight `signoff sim` commands behind the datasheet's curves (the linearity bench at five corners and five temperatures, loop, noise, startup, waveform, psrr and sensor_faults), draws `doc/plots/*.png` and writes their figures to `results/datasheet_runs.rst`. A failed run fails the target |
 | `make test` | Runs the measurement tests, draws the layout and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, as CI does |
 
 Each builds a Python environment in `build/venv` from `requirements.txt` first. ngspice 45,
@@ -126,8 +129,8 @@ under `PDK_ROOT` must be on the machine.
 | `ip/` | Hand-written SPICE subcircuits, one block a file, with `yelmir.spice` as the top level |
 | `layout/` | The core's drawing script and the script that renders it to a PNG |
 | `benches/` | ngspice testbenches, one for each bench of `signoff/yelmir.toml`, and their shared fixture |
-| `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches, `margins.py` behind `make margins` and `records.py` behind `make crossings`, `make mismatch` and `make wires` |
+| `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches, `margins.py` behind `make margins`, `records.py` behind `make crossings`, `make mismatch` and `make wires`, and `sheet.py` behind `make datasheet` |
 | `signoff/` | The two sign-off configurations (`yelmir.toml` for every row, `yelmir_core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `results/` | Records of runs too long for CI |
-| `doc/` | Design review, design notes, the saturation margins that `make margins` records and the layout picture |
+| `doc/` | Design review, design notes, the saturation margins that `make margins` records, the layout picture and the datasheet's plots in `doc/plots/` |
