@@ -11,7 +11,7 @@ CONFIG := signoff/yelmir.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/yelmir_core.gds
 
-.PHONY: all env channel layout plots margins crossings mismatch wires model-records datasheet test pytest signoff clean
+.PHONY: all env channel layout plots margins crossings mismatch wires model-records datasheet results-table test pytest signoff clean
 
 all: test
 
@@ -47,6 +47,11 @@ wires: env layout
 # the model at the five corners: 601-point transfer, noise spectrum, two-point calibration
 model-records: env layout
 	$(PYTHON) -m yelmir.model_records -j 5
+
+# the datasheet's results table from the last signoff run of each configuration
+RUN ?= the last signoff run of each configuration in build/signoff
+results-table: env
+	$(PYTHON) -m yelmir.results_table build/signoff doc/results.rst --readme README.md --run "$(RUN)"
 
 # saturation margin of every signal-path transistor, five corners and both span ends
 margins: env

@@ -277,14 +277,24 @@ bench in ``results/datasheet_runs.rst``.
      - REF falls to 0 V and Mref turns off, so IOUT is -10.0 uA, OUT clips at 1.78 V, and the
        supply carries 0.56 mA
    * - x beyond the span
-     - IOUT stays within 1 % of span of its line from x = -0.9 to +1.69. OUT leaves its range
-       below x = -0.27 and above +0.47 and clips, at 1.56 V for x = -0.5 and at the low rail
-       for x = +1.0, and recovers at the next reset
+     - IOUT stays within 1 % of span of its line from x = -0.9, the sweep's end, to +1.69, and
+       clips at 35 uA above about x = +2.2. OUT covers 0.27 to 1.23 V, which at the typical
+       corner is x from -0.25 to +0.48 on the model. Beyond that OUT clips, at 1.56 V for
+       x = -0.5 and at the low rail for x = +1.0, and it starts again from VCM at the next reset
    * - EN low
      - The supply carries 120 uA, the input diode's 100 uA and its bias
    * - Supply ripple
-     - 0.024 per volt of ripple at 1 kHz referred to x, about -32 dB, rising to 6.5 to 9.5 per
-       volt at 1 MHz, where the integration's sinc takes most of it away
+     - Referred to x, a volt of ripple on VDD moves the output current by 0.024 at 1 kHz
+       (-32 dB), and the figure rises by 20 dB a decade to 6.5 to 9.5 per volt near 1 MHz
+
+The supply rejection is the block's weak point. The amplifier's output, the gate of Mref, is
+held against VSS, while Mref's source is VDD, so a ripple on VDD reaches Mref's gate-source
+voltage in full and only the equipotential loop's gain takes it out again. That gain falls by
+20 dB a decade, so 1 mV of ripple at 100 kHz moves one conversion by about 0.002 in x, 0.4 % of
+span. To stay below the noise of one conversion, about 0.00013 in x, the ripple must stay
+under about 60 uV at 100 kHz or 5 mV at 1 kHz, so VDD should come from a quiet regulator of its
+own. A
+ripple at 500 kHz or its multiples is removed by the 2 us integration.
 
 What was not run
 ----------------

@@ -381,3 +381,9 @@ figures are from the development decks of each block, except those that name a b
   brings IOUT to 8 uA needs 25 uA, since the 30 pF load ramps with OUT.
 - The integrator's phase margin is least at ss_cold, 61.1 deg, and its gain over 0.27 to
   1.23 V is least at ff_hot, 71.4 dB at OUT = 0.27 V and 71.8 dB at 1.23 V (development deck).
+- Supply rejection is poor above a few kHz: a volt of ripple on VDD moves IOUT by 0.024 in x at
+  1 kHz and by 6.5 to 9.5 near 1 MHz (psrr bench at tt, ``make datasheet``). The gate of Mref
+  is driven against VSS while its source is VDD, so only the loop gain rejects the ripple. No
+  row holds it. A gate held against VDD at high frequency, for example by a capacitor from the
+  gate to VDD sized together with the Miller capacitor, is the first thing to try. It needs a
+  new loop design and layout, and was not tried.

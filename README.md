@@ -26,8 +26,12 @@ Bridge using CMOS Transistors", section IV, built with cascoded mirrors.
                         yelmir_integrator: folded-cascode OTA, 15 pF MIM, NMOS reset switch ─► OUT
 ```
 
-OUT = 0.9 V − (2 us / 15 pF)·IOUT at the end of each integration, from 1.17 V at x = −0.2 to
-0.37 V at x = +0.4.
+At the end of each integration OUT falls from 1.17 V at x = −0.2 to 0.38 V at x = +0.4 at the
+typical corner, a span of 792 mV that follows the MIM corner from 703 to 903 mV. The datasheet,
+`doc/datasheet.rst`, describes the block as a user sees it: its pins, operating conditions, the
+timing of RST and EN, the transfer and its model, the results at every corner, the main curves,
+the noise and dynamic range, and its behaviour with a broken sensor, beyond the span and with
+EN low.
 
 ## Layout
 
@@ -47,40 +51,17 @@ The picture is made by `make plots` (`layout/plot.py`) from the GDS that `make l
 
 ## Results
 
-Every figure below comes from the CI script (`.ci/run`) run on 2026-12-24 in a clean clone
-with an empty HOME, which ran `signoff run signoff/yelmir.toml` and
-`signoff run signoff/yelmir_core.toml` whole, and was copied from the tables that they wrote
-to `build/signoff/NAME/spec/table.md`. Worst is the worst figure over the corners, span ends
-and mismatch samples that the row asks for. In the runs of `signoff/yelmir.toml` the core is
-Magic's extraction of the drawn layout (capacitance only) and the integrator is its
-schematic. signoff's own table calls such a run "met on the schematic", since one of its cells
-is a schematic. The model rows are not measured yet, and `signoff/pending` lists them with
-every other part not built yet, so that configuration ends in SIGNOFF OPEN. The drawn core's
-own configuration, with DRC in both decks, LVS, extraction, its loop row and its fault, ends in
-SIGNOFF PASS.
+The table below is the datasheet's results table. It is written by `make results-table`
+(`python -m yelmir.results_table`) from the values that the last `signoff run` of each
+configuration left in `build/signoff/NAME/spec/values.csv`, and its first line in
+`doc/results.rst` names that run. In the runs of `signoff/yelmir.toml` the core is Magic's
+extraction of the drawn layout (capacitance only) and the integrator is its schematic.
+signoff's own table calls such a run "met on the schematic", since one of its cells is a
+schematic. The model row compares the Python model, fitted to block runs at the same corner,
+with the transistors.
 
-| Row | Limit | Worst | Unit | Where | Netlist | Status |
-|---|---|---|---|---|---|---|
-| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span, typical | at most 0.3 | 0.007026 | % | tt | core extracted, integrator schematic | met |
-| Integrator outputs at x = -0.2, 0, 0.2, 0.4 from their best line, % of span | at most 0.3 | 0.01405 | % | ff_cold | core extracted, integrator schematic | met |
-| End-point nonlinearity of the output current at SUM, reset closed, % of span | at most 0.1 | 0.031021 | % | ff_cold | core extracted, integrator schematic | met |
-| Offset referred to x, before trim, mean and 3 sigma | at least -0.015, at most 0.015 | -0.0089978 |  | tt, 3sigma of 30 samples | core extracted, integrator schematic | met |
-| Gain error of the output current, before trim, mean and 3 sigma | at least -1.5, at most 1.5 | 0.44728 | % | tt, 3sigma of 30 samples | core extracted, integrator schematic | met |
-| Equipotential loop phase margin at both span ends | at least 50 | 62.467 | deg | ss_cold x=0.4 | core extracted, integrator schematic | met |
-| Span over rms output current noise, 10 Hz to 250 kHz, sinc-weighted 2 us integration, .noise estimate | at least 72 | 73.969 | dB | ss_hot | core extracted, integrator schematic | met |
-| Supply current including the Iref mirror, 1.8 V, 27 C, x = +0.4, each process | at most 1.1 | 0.72792 | mA | ff_hot temp=27 vdd=1.8 x=0.4 | core extracted, integrator schematic | met |
-| Integrator OTA phase margin with reset closed | at least 50 | 61.142 | deg | ss_cold | integrator schematic | met |
-| Settling of the output current to 0.1 % of span after EN rises | at most 20 | 14.059 | us | ff_hot x=-0.2 | core extracted, integrator schematic | met |
-| Model against transistors on the four integrator outputs, % of span | at most 0.2 |  | % |  | | not measured, pending |
-| Dynamic range on the model (stretch) | at least 80 |  | dB |  | | not measured |
-| End-point nonlinearity, stretch goal | at most 0.05 | 0.031021 | % | ff_cold | core extracted, integrator schematic | met (stretch) |
-| Integrator outputs from their best line, hot die with low MIM (project row) | at most 0.3 | 0.0060473 | % | ss_cold temp=125 vdd=1.62 | core extracted, integrator schematic | met |
-| Span at OUT over the rms noise of OUT at the end of the integration, .noise estimate (project row) | at least 72 | 73.602 | dB | ss_hot x=0.4 | core extracted, integrator schematic | met |
-| Equipotential loop phase margin at both span ends, drawn core (`signoff/yelmir_core.toml`) | at least 50 | 62.467 | deg | ss_cold x=0.4 | core extracted | met |
-
-Both planted faults are caught in these runs: the Miller capacitor wired past its nulling
-resistor fails the phase margin row, and the Miller capacitor drawn with its plates exchanged
-fails LVS. The CI script took 5 minutes on 8 cores.
+<!-- results table: generated by python -m yelmir.results_table, do not edit -->
+<!-- end of the generated results table -->
 
 Runs too long for CI are recorded in `results/`, each with the command that wrote it:
 
@@ -96,6 +77,13 @@ Runs too long for CI are recorded in `results/`, each with the command that wrot
   of the capacitance-only figures.
 - `make datasheet` (`results/datasheet_runs.rst`) runs the benches behind the datasheet's
   curves and special cases, at the corners that the table names, and draws `doc/plots/`.
+- `make model-records` runs the model bench at the five corners and writes, from the model,
+  the transfer at 601 points of x (`results/model_transfer.rst` and `.csv`), the noise
+  spectrum from 10 Hz to 10 MHz with the dynamic range against the number of averaged
+  conversions (`results/model_noise.rst`), a two-point calibration of the four outputs
+  (`results/model_calibration.rst`) and the fitted parameters (`results/model_parameters.rst`).
+  Every corner keeps IOUT within 0.031 % and OUT within 0.021 % of span of their lines on all
+  601 points.
 
 `make margins` writes the least saturation margin of every signal-path transistor at every
 corner and both span ends to `doc/margins.rst`, on the schematic netlists.
@@ -116,6 +104,8 @@ off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pendin
 | `make mismatch` | Runs the linearity bench with 200 fixed-seed mismatch samples at tt and writes `results/mismatch.rst` |
 | `make wires` | Runs the linearity bench at three corners with the core extracted with and without wire resistance, and writes `results/wire_resistance.rst` |
 | `make datasheet` | Runs the eight `signoff sim` commands behind the datasheet's curves (the linearity bench at five corners and five temperatures, loop, noise, startup, waveform, psrr and sensor_faults), draws `doc/plots/*.png` and writes their figures to `results/datasheet_runs.rst`. A failed run fails the target |
+| `make model-records` | Runs the model bench at the five corners and writes the model's records to `results/model_*.rst` and `results/model_transfer.csv` |
+| `make results-table` | Writes `doc/results.rst` and the README's results table from the last `signoff run` of each configuration |
 | `make test` | Runs the measurement tests, draws the layout and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, as CI does |
 
 Each builds a Python environment in `build/venv` from `requirements.txt` first. ngspice 45,
@@ -129,8 +119,8 @@ under `PDK_ROOT` must be on the machine.
 | `ip/` | Hand-written SPICE subcircuits, one block a file, with `yelmir.spice` as the top level |
 | `layout/` | The core's drawing script and the script that renders it to a PNG |
 | `benches/` | ngspice testbenches, one for each bench of `signoff/yelmir.toml`, and their shared fixture |
-| `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches, `margins.py` behind `make margins`, `records.py` behind `make crossings`, `make mismatch` and `make wires`, and `sheet.py` behind `make datasheet` |
+| `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches, `margins.py` behind `make margins`, `records.py` behind `make crossings`, `make mismatch` and `make wires`, `sheet.py` behind `make datasheet`, `model.py` (the channel's behavioural model), `model_bench.py` (the model bench that signoff runs), `model_records.py` behind `make model-records`, and `results_table.py` behind `make results-table` |
 | `signoff/` | The two sign-off configurations (`yelmir.toml` for every row, `yelmir_core.toml` for the drawn core), the locked limits and the pending list |
-| `tests/` | pytest tests of the measurement code, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of the measurement code and the model, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `results/` | Records of runs too long for CI |
-| `doc/` | Design review, design notes, the saturation margins that `make margins` records, the layout picture and the datasheet's plots in `doc/plots/` |
+| `doc/` | The datasheet with its generated results table, design review, design notes, the saturation margins that `make margins` records, the layout picture and the datasheet's plots in `doc/plots/` |
