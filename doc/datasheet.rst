@@ -257,7 +257,10 @@ white terms over their whole band. White noise falls by 3 dB with each doubling 
 band reaches that corner. At the typical corner a doubling of N gains 2.8 dB from N = 1, 2.1 dB
 from N = 8 and only 1.1 dB from N = 64, so N = 16 is the last doubling that still gains 2 dB.
 The model gives 83.2 dB at ss_hot and ff_hot and up to 84.2 dB at the cold corners, above the
-stretch row's 80 dB, and 72.6 dB for a single conversion counted over the whole band.
+stretch row's 80 dB. A single conversion counted over the whole band gives 72.6 dB at ss_hot.
+Every figure in this section comes from the ``make model-records`` run in
+``results/model_noise.rst``, except the ``output_noise`` row's, which comes from the CI run of
+the results table.
 
 Special cases
 -------------
