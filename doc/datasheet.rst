@@ -255,7 +255,8 @@ consecutive conversions, 64 us of data at 15.6 kS/s, counting the 1/f terms from
 white terms over their whole band. White noise falls by 3 dB with each doubling of N, while the
 1/f noise of the core's current, with a corner near 1 kHz, does not fall once the averaging's
 band reaches that corner. At the typical corner a doubling of N gains 2.8 dB from N = 1, 2.1 dB
-from N = 8 and only 1.1 dB from N = 64, so N = 16 is the last doubling that still gains 2 dB.
+from N = 8 and only 1.1 dB from N = 64, so the doubling to N = 16 is the last that still gains
+2 dB.
 The model gives 83.2 dB at ss_hot and ff_hot and up to 84.2 dB at the cold corners, above the
 stretch row's 80 dB. A single conversion counted over the whole band gives 72.6 dB at ss_hot.
 Every figure in this section comes from the ``make model-records`` run in

@@ -3,17 +3,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from columns import write_columns
 
 from yelmir import measure, sheet
 
 CASES = Path(__file__).parent / "cases"
-
-
-def write_columns(path, *columns):
-    with open(path, "w") as out:
-        for row in zip(*columns):
-            out.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return path
 
 
 def write_psrr(folder, currents, frequency):
