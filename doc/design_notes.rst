@@ -384,6 +384,7 @@ figures are from the development decks of each block, except those that name a b
 - Supply rejection is poor above a few kHz: a volt of ripple on VDD moves IOUT by 0.024 in x at
   1 kHz and by 6.5 to 9.5 near 1 MHz (psrr bench at tt, ``make datasheet``). The gate of Mref
   is driven against VSS while its source is VDD, so only the loop gain rejects the ripple. No
-  row holds it. A gate held against VDD at high frequency, for example by a capacitor from the
-  gate to VDD sized together with the Miller capacitor, is the first thing to try. It needs a
-  new loop design and layout, and was not tried.
+  row holds it. Between the loop crossing and the Miller stage's bandwidth the gate sees about
+  1/gm of XN5 to VSS, so a capacitor from the gate to VDD would need nanofarads to make it
+  follow VDD. A fix needs an output stage held against VDD, which means a new amplifier, loop
+  design and layout, and was not tried.

@@ -248,6 +248,12 @@ def test_a_failing_simulation_fails_the_bench(tmp_path, monkeypatch):
         model_bench.simulate("broken", tmp_path, CASES / "empty_header.spice", CASES / "empty_header.spice")
 
 
+def test_log_failures_are_found_mid_line_too():
+    assert model_bench.FAILURE.search(" Reference value :  1.40010e-05Error: &currents[index]: no such variable.")
+    assert model_bench.FAILURE.search("meas tran out_end find v(out) at=15.999u failed!")
+    assert not model_bench.FAILURE.search("open_out_error = 1.2e-05\ngain_error_pct = 0.15\n")
+
+
 def test_the_bench_needs_signoff_settings(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)

@@ -26,7 +26,8 @@ DECKS = {
     "channel": ROOT / "benches" / "channel.sp",
 }
 BLOCKS = ("core_transfer", "core_noise", "integrator", "output_noise")
-FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|\bfailed!|"
+# ngspice's progress lines end without a newline, so an error may start in the middle of a line.
+FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|\bfailed!|"
                      r"transient op|no such command|unable to open")
 RESET_NOISE_BAND = (10.0, 1e6)
 OPEN_NOISE_BAND = (OPEN_NOISE_LOW, 1e6)
