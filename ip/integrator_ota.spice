@@ -35,29 +35,43 @@ XMNs vbic vbic us VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=2.9 as=3.48 pd=20.
 XRs us tail VSS sky130_fd_pr__res_high_po w=0.35 l=49 $ 50 kOhm, 0.25 V at 5 uA
 
 * input pair and cascodes
-XM1 c1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=58.0 as=69.6 pd=400.58 ps=480.29 $ 100 uA in weak inversion, gm 1.8 mS at ss_hot
-XM2 c2 INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 ad=58.0 as=69.6 pd=400.58 ps=480.29 $ matched to M1
-XM3 f1 vbic c1 VSS sky130_fd_pr__nfet_01v8_lvt w=92 l=1 ad=13.34 as=16.01 pd=92.58 ps=110.69 $ 23 uA, weak inversion
-XM4 f2 vbic c2 VSS sky130_fd_pr__nfet_01v8_lvt w=92 l=1 ad=13.34 as=16.01 pd=92.58 ps=110.69 $ matched to M3
+XM1A c1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=29.00 as=34.80 pd=200.58 ps=240.29 $ half of W = 400, 100 uA in weak inversion, gm 1.8 mS at ss_hot
+XM1B c1 INP tail VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=29.00 as=34.80 pd=200.58 ps=240.29 $ other half, across the quad
+XM2A c2 INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=29.00 as=34.80 pd=200.58 ps=240.29 $ half of W = 400, matched to M1
+XM2B c2 INN tail VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 ad=29.00 as=34.80 pd=200.58 ps=240.29 $ other half, across the quad
+XM3A f1 vbic c1 VSS sky130_fd_pr__nfet_01v8_lvt w=46 l=1 ad=6.67 as=8.00 pd=46.58 ps=55.49 $ half of W = 92, 23 uA, weak inversion
+XM3B f1 vbic c1 VSS sky130_fd_pr__nfet_01v8_lvt w=46 l=1 ad=6.67 as=8.00 pd=46.58 ps=55.49 $ other half, across the quad
+XM4A f2 vbic c2 VSS sky130_fd_pr__nfet_01v8_lvt w=46 l=1 ad=6.67 as=8.00 pd=46.58 ps=55.49 $ half of W = 92, matched to M3
+XM4B f2 vbic c2 VSS sky130_fd_pr__nfet_01v8_lvt w=46 l=1 ad=6.67 as=8.00 pd=46.58 ps=55.49 $ other half, across the quad
 
 * bleed sources
 * The bleeds supply 77 uA of each pair current below the pair cascodes, so the fold nodes carry
 * only 39 uA. They run at a large overdrive, which keeps their noise low against the pair's.
-XMPb1 c1 vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=107.8 l=8 ad=15.63 as=18.76 pd=108.38 ps=129.65 $ 77 uA, 7.7 times MPbr
-XMPb2 c2 vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=107.8 l=8 ad=15.63 as=18.76 pd=108.38 ps=129.65 $ matched to MPb1
+XMPb1A c1 vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=53.9 l=8 ad=7.82 as=9.38 pd=54.48 ps=64.97 $ half of W = 107.8, 77 uA, 7.7 times MPbr
+XMPb1B c1 vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=53.9 l=8 ad=7.82 as=9.38 pd=54.48 ps=64.97 $ other half, across the quad
+XMPb2A c2 vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=53.9 l=8 ad=7.82 as=9.38 pd=54.48 ps=64.97 $ half of W = 107.8, matched to MPb1
+XMPb2B c2 vbb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=53.9 l=8 ad=7.82 as=9.38 pd=54.48 ps=64.97 $ other half, across the quad
 
 * folding sources and cascodes
 * The fold sources are standard-threshold pfet_01v8. Their larger VSG keeps the replica cascode MPrc saturated at ff_hot, where an LVT reference leaves it 0.04 V.
-XMP1 f1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=390 l=3 ad=56.55 as=67.86 pd=390.58 ps=468.29 $ 39 uA, L 3 for output resistance
-XMP2 f2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=390 l=3 ad=56.55 as=67.86 pd=390.58 ps=468.29 $ matched to MP1
-XMPc1 mir vbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=27.84 as=33.41 pd=192.58 ps=230.69 $ 16 uA in weak inversion for OUT up to 1.23 V
-XMPc2 OUT vbpc f2 VDD sky130_fd_pr__pfet_01v8_lvt w=192 l=2 ad=27.84 as=33.41 pd=192.58 ps=230.69 $ matched to MPc1
+XMP1A f1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=195 l=3 ad=28.27 as=33.93 pd=195.58 ps=234.29 $ half of W = 390, 39 uA, L 3 for output resistance
+XMP1B f1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=195 l=3 ad=28.27 as=33.93 pd=195.58 ps=234.29 $ other half, across the quad
+XMP2A f2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=195 l=3 ad=28.27 as=33.93 pd=195.58 ps=234.29 $ half of W = 390, matched to MP1
+XMP2B f2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=195 l=3 ad=28.27 as=33.93 pd=195.58 ps=234.29 $ other half, across the quad
+XMPc1A mir vbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=13.92 as=16.70 pd=96.58 ps=115.49 $ half of W = 192, 16 uA in weak inversion for OUT up to 1.23 V
+XMPc1B mir vbpc f1 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=13.92 as=16.70 pd=96.58 ps=115.49 $ other half, across the quad
+XMPc2A OUT vbpc f2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=13.92 as=16.70 pd=96.58 ps=115.49 $ half of W = 192, matched to MPc1
+XMPc2B OUT vbpc f2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 ad=13.92 as=16.70 pd=96.58 ps=115.49 $ other half, across the quad
 
 * wide-swing output mirror
-XM7 mir vbnc n1 VSS sky130_fd_pr__nfet_01v8 w=256 l=1 ad=37.12 as=44.54 pd=256.58 ps=307.49 $ 16 uA, 4kT/q saturation for OUT down to 0.27 V
-XM8 OUT vbnc n2 VSS sky130_fd_pr__nfet_01v8 w=256 l=1 ad=37.12 as=44.54 pd=256.58 ps=307.49 $ matched to M7
-XM9 n1 mir VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.75 ad=13.92 as=16.7 pd=96.58 ps=115.49 $ 16 uA in weak inversion, L 0.75 for gain at OUT = 0.27 V
-XM10 n2 mir VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=0.75 ad=13.92 as=16.7 pd=96.58 ps=115.49 $ matched to M9
+XM7A mir vbnc n1 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=18.56 as=22.27 pd=128.58 ps=153.89 $ half of W = 256, 16 uA, 4kT/q saturation for OUT down to 0.27 V
+XM7B mir vbnc n1 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=18.56 as=22.27 pd=128.58 ps=153.89 $ other half, across the quad
+XM8A OUT vbnc n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=18.56 as=22.27 pd=128.58 ps=153.89 $ half of W = 256, matched to M7
+XM8B OUT vbnc n2 VSS sky130_fd_pr__nfet_01v8 w=128 l=1 ad=18.56 as=22.27 pd=128.58 ps=153.89 $ other half, across the quad
+XM9A n1 mir VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.75 ad=6.96 as=8.35 pd=48.58 ps=57.89 $ half of W = 96, 16 uA in weak inversion, L 0.75 for gain at OUT = 0.27 V
+XM9B n1 mir VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.75 ad=6.96 as=8.35 pd=48.58 ps=57.89 $ other half, across the quad
+XM10A n2 mir VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.75 ad=6.96 as=8.35 pd=48.58 ps=57.89 $ half of W = 96, matched to M9
+XM10B n2 mir VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=0.75 ad=6.96 as=8.35 pd=48.58 ps=57.89 $ other half, across the quad
 
 * load capacitance
 * The 30 pF on OUT sets the loop crossing at 6 to 12 MHz, below the fold, cascode and mirror
@@ -94,19 +108,4 @@ XMON1 IBIAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 XMON2 vbnc enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds M7 and M8 off
 XMON3 mir enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds M9 and M10 off
 XMON4 vbic enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, holds M3 and M4 off
-
-* wire load estimate
-Cw1 OUT VSS 30f
-Cw2 INN VSS 20f
-Cw3 f1 VSS 10f
-Cw4 f2 VSS 10f
-Cw5 c1 VSS 10f
-Cw6 c2 VSS 10f
-Cw7 mir VSS 10f
-Cw8 tail VSS 10f
-Cw9 vbp VSS 5f
-Cw10 vbpc VSS 5f
-Cw11 vbnc VSS 5f
-Cw12 vbb VSS 5f
-Cw13 vbic VSS 5f
 .ends integrator_ota

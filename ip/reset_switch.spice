@@ -10,8 +10,4 @@ XMI2N gate rstb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 * switch
 * NMOS only, because a PMOS half has no overdrive at 0.9 V. L 0.5 avoids both the short-channel threshold rise and the channel leakage of shorter devices, so the off current at 125 C is junction leakage from SUM, which does not depend on OUT.
 XMS SUM gate OUT VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ 4 fingers of 12 um, 1.25 kOhm at ss_cold, SUM on the inner drains
-
-* wire load estimate
-Cw1 gate VSS 10f
-Cw2 rstb VSS 2f
 .ends reset_switch

@@ -15,8 +15,4 @@ XCf7 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
 XCf8 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
 XCf9 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
 XCf10 SUM OUT sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24 $ 1.5 pF unit
-
-* wire load estimate
-Cw1 SUM VSS 20f
-Cw2 OUT VSS 30f
 .ends yelmir_integrator
