@@ -10,6 +10,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/yelmir.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/yelmir_core.gds
+INTEGRATOR_GDS := build/gds/integrator_ota.gds build/gds/reset_switch.gds build/gds/yelmir_integrator.gds
 
 .PHONY: all env channel layout plots margins crossings mismatch wires model-records datasheet results-table test pytest signoff clean
 
@@ -26,10 +27,13 @@ $(VENV)/ready: requirements.txt
 channel: env
 	signoff sim $(CONFIG) channel --corner tt
 
-layout: $(GDS)
+layout: $(GDS) $(INTEGRATOR_GDS)
 
-$(GDS): layout/yelmir_core.py $(wildcard ip/*.spice)
+$(GDS): layout/yelmir_core.py layout/draw.py $(wildcard ip/*.spice)
 	$(PYTHON_EXE) layout/yelmir_core.py $@
+
+$(INTEGRATOR_GDS) &: layout/yelmir_integrator.py layout/draw.py $(wildcard ip/*.spice)
+	$(PYTHON_EXE) layout/yelmir_integrator.py build/gds/yelmir_integrator.gds
 
 plots: $(GDS)
 	$(PYTHON_EXE) layout/plot.py $(GDS) doc/layout.png

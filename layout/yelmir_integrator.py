@@ -6,8 +6,8 @@ from pathlib import Path
 import klayout.db as db
 
 import draw
-from draw import (MET2, MET3, MET3_LABEL, MET4, VIA2, VIA3, Canvas, Row, column_width, draw_block, draw_mim, fit,
-                  flatten, plates, read_subcircuits, via_array)
+from draw import (MET2, MET3, MET3_LABEL, MET4, VIA2, VIA3, Canvas, Row, column_width, draw_block, draw_mim, draw_rows,
+                  fit, flatten, merge_capacitors, plates, read_subcircuits, via_array)
 
 ROOT = Path(__file__).resolve().parent.parent
 OTA_PORTS = ["VDD", "VSS", "INN", "INP", "OUT", "EN", "IBIAS"]
@@ -15,12 +15,18 @@ SWITCH_PORTS = ["VDD", "VSS", "RST", "SUM", "OUT"]
 PORTS = ["VDD", "VSS", "SUM", "OUT", "VCM", "RST", "EN", "IBIAS"]
 WIDE = {"vdd": 2.0, "vss": 2.0}
 
-# bus below the leaves, bottom up, and its pins
-BUS = ["vdd", "vss", "ibias", "en", "vcm", "rst", "out", "sum"]
+# The 30 pF load hangs from the top of the OTA three units across, which leaves the
+# lower rows free for the Cf array of the level above.
+LOAD_ACROSS = 3
+CF_ACROSS = 2
+
+# Bus below the leaves, bottom up. SUM takes the track nearest the leaves, and the supplies
+# lie between it and OUT.
+BUS = ["rst", "en", "ibias", "out", "vdd", "vss", "vcm", "sum"]
 BUS_WIDTH = {"vdd": 3.0, "vss": 3.0}
 BUS_SPACE = 1.0
 PIN_WIDTH = {"vdd": 6.0, "vss": 6.0}
-PIN_SPACE = 3.0
+PIN_SPACE = 2.5
 
 
 def read_cell(name, files):
@@ -37,22 +43,23 @@ def quads(pairs):
 
 
 def ota_floorplan(devices):
-    """NMOS mirrors, the NMOS quads, the resistors, the PMOS quads, then the PMOS bias."""
+    """Bias mirrors, the NMOS quads, the resistors, the fold quads, then the cascode quad with the PMOS bias."""
     def row(names, height, group, gap=1.4):
         return Row([fit(devices[name], height) for name in names], gap, group)
 
     pair_lower, pair_upper = quads([("xm1", "xm2"), ("xm3", "xm4"), ("xm9", "xm10"), ("xm7", "xm8")])
-    fold_lower, fold_upper = quads([("xmp1", "xmp2"), ("xmpc1", "xmpc2"), ("xmpb1", "xmpb2")])
+    fold_lower, fold_upper = quads([("xmp1", "xmp2"), ("xmpb1", "xmpb2")])
+    cascode_lower, cascode_upper = quads([("xmpc1", "xmpc2")])
     return [
-        row(["xmt", "xmb0", "xmb1", "xmb2", "xmb3", "xmncb", "xmns", "xmen", "xmon1", "xmon2", "xmon3", "xmon4"],
-            20, "mirrors", 0.6),
-        row(pair_lower, 25, "pair", 0.6),
-        row(pair_upper, 25, "pair", 0.6),
-        row(["xrs", "xrp", "xrn"], 0, "resistors"),
-        row(fold_lower, 25, "fold"),
-        row(fold_upper, 25, "fold"),
-        row(["xmpr", "xmprc", "xmpcb", "xmpn", "xmpnc", "xmpbr", "xmps", "xmep", "xmop1", "xmop2", "xmop3"],
-            20, "bias"),
+        row(["xmt", "xmb0", "xmb1", "xmb2", "xmb3", "xmncb", "xmns"], 40, "mirrors", 0.6),
+        row(pair_lower + ["xmen", "xmon1", "xmon2", "xmon3", "xmon4"], 20, "pair", 0.6),
+        row(pair_upper, 20, "pair", 0.6),
+        row(["xrs", "xrn"], 0, "resistors"),
+        row(["xrp"], 0, "resistors"),
+        row(fold_lower, 40, "fold"),
+        row(fold_upper, 40, "fold"),
+        row(cascode_lower + ["xmpr", "xmprc", "xmpbr", "xmep"], 25, "bias"),
+        row(cascode_upper + ["xmpn", "xmpnc", "xmps", "xmpcb", "xmop1", "xmop2", "xmop3"], 25, "bias"),
     ]
 
 
@@ -63,11 +70,19 @@ def switch_floorplan(devices):
     return [row(["xms"], 12, "switch"), row(["xmi1n", "xmi2n", "xmi1p", "xmi2p"], 4, "driver")]
 
 
-def leaf(name, files, floorplan, ports, capacitor_group=None):
+def leaf(name, files, floorplan, ports, **options):
     devices = read_cell(name, files)
-    block = draw_block(name, devices, floorplan(devices), ports, capacitor_group, floor=0.0)
+    block = draw_block(name, devices, floorplan(devices), ports, floor=0.0, **options)
     block.canvas.write(ROOT / "build" / "gds" / f"{name}.gds")
     return block
+
+
+def ota_leaf():
+    devices = read_cell("integrator_ota", ["integrator_ota"])
+    rings = draw_rows(Canvas("scratch"), devices, ota_floorplan(devices), 0.0)[3]
+    top = max(ring[3] for ring in rings.values()) - 0.5
+    return leaf("integrator_ota", ["integrator_ota"], ota_floorplan, OTA_PORTS, capacitor_group="bias",
+                capacitor_across=LOAD_ACROSS, capacitor_top=top)
 
 
 def place(canvas, block, x, y):
@@ -82,10 +97,11 @@ def place(canvas, block, x, y):
 
 def build(out):
     draw.WIDE.update(WIDE)
-    ota = leaf("integrator_ota", ["integrator_ota"], ota_floorplan, OTA_PORTS, "fold")
+    ota = ota_leaf()
     switch = leaf("reset_switch", ["reset_switch"], switch_floorplan, SWITCH_PORTS)
     parent = read_cell("yelmir_integrator", ["yelmir_integrator", "integrator_ota", "reset_switch"])
-    cf = draw.merge_capacitors({name: device for name, device in parent.items() if name.startswith("xcf")})[0]
+    cf = merge_capacitors({name: device for name, device in parent.items() if name.startswith("xcf")})[0]
+    top_net, bottom_net = (net.lower() for net in plates(cf))
 
     # bus tracks
     canvas = Canvas("yelmir_integrator")
@@ -95,56 +111,63 @@ def build(out):
         width = BUS_WIDTH.get(net, 1.0)
         tracks[net] = y + width / 2
         y += width + BUS_SPACE
-    floor = y + 2.0
+    floor = y + 1.0
 
-    # OTA on the left, switch and Cf array to its right
-    ota_offset, ota_box = place(canvas, ota, 0.0, floor)
-    switch_offset, switch_box = place(canvas, switch, ota_box.width() + 6.0, floor)
-    cf_x = ota_box.width() + switch_box.width() + 12.0
-    cf_width, cf_height = draw_mim(canvas, cf, cf_x, floor, 5)
+    # switch above the bus, under the OTA's rows, and the OTA above both
+    spine = -ota.canvas.cell.dbbox().left
+    switch_offset, switch_box = place(canvas, switch, spine + 6.0, floor)
+    ota_offset, ota_box = place(canvas, ota, 0.0, floor + switch_box.height() + 3.0)
+
+    # Cf array over the OTA's lower rows
+    cf_x = ota_offset.x + 1.5
+    cf_y = ota_offset.y + 0.3
+    cf_width, cf_height = draw_mim(canvas, cf, cf_x, cf_y, CF_ACROSS)
 
     # leaf ports down to the bus
     reaches = {net: [] for net in BUS}
-    names = {"integrator_ota": {"inn": "sum", "inp": "vcm"}, "reset_switch": {}}
-    for block, offset in ((ota, ota_offset), (switch, switch_offset)):
+    renamed = {"inn": "sum", "inp": "vcm"}
+    for block, offset, ports in ((ota, ota_offset, OTA_PORTS), (switch, switch_offset, SWITCH_PORTS)):
         for net, x in block.columns.items():
-            if net.upper() not in (OTA_PORTS if block is ota else SWITCH_PORTS):
+            if net.upper() not in ports:
                 continue
-            bus = names[block.canvas.cell.name].get(net, net)
+            bus = renamed.get(net, net)
             x += offset.x
             half = column_width(net) / 2
-            canvas.box(MET3, x - half, tracks[bus] - BUS_WIDTH.get(bus, 1.0) / 2, x + half, floor + 0.5)
-            via_array(canvas, VIA2, x, tracks[bus], 2 * half - 0.2, BUS_WIDTH.get(bus, 1.0) - 0.2, 0.2, 0.2)
-            reaches[bus].append(x)
+            bottom = offset.y + block.canvas.cell.dbbox().bottom
+            width = BUS_WIDTH.get(bus, 1.0)
+            canvas.box(MET3, x - half, tracks[bus] - width / 2, x + half, bottom + 0.5)
+            via_array(canvas, VIA2, x, tracks[bus], 2 * half - 0.2, width - 0.2, 0.2, 0.2)
+            reaches[bus] += [x - half, x + half]
 
-    # Cf plates: OUT on the met3 bottom plate, SUM on the capm plates through the met4 sheet
-    top_net, bottom_net = plates(cf)
-    x = cf_x + 2.0
-    canvas.box(MET3, x - 1.0, tracks[bottom_net.lower()] - 0.5, x + 1.0, floor + 0.5)
-    via_array(canvas, VIA2, x, tracks[bottom_net.lower()], 1.8, 0.8, 0.2, 0.2)
-    reaches[bottom_net.lower()].append(x)
-    x = cf_x + cf_width + 3.0
-    canvas.box(MET4, cf_x + cf_width - 4.0, floor + 2.0, x + 1.0, floor + 4.0)
-    via_array(canvas, VIA3, x, floor + 3.0, 1.8, 1.8, 0.2, 0.2)
-    canvas.box(MET3, x - 1.0, tracks[top_net.lower()] - 0.5, x + 1.0, floor + 4.0)
-    via_array(canvas, VIA2, x, tracks[top_net.lower()], 1.8, 0.8, 0.2, 0.2)
-    reaches[top_net.lower()].append(x)
+    # SUM from the Cf top plate straight across to the OTA's INN column in met4
+    inn = ota.columns["inn"] + ota_offset.x
+    y = cf_y + cf_height / 2
+    canvas.box(MET4, inn - 1.0, y - 1.0, cf_x + 3.0, y + 1.0)
+    via_array(canvas, VIA3, inn, y, column_width("inn") - 0.2, 1.8, 0.2, 0.2)
 
-    # pins under the OTA, each a met3 strip from its track to the bottom edge
-    x = 10.0
+    # OUT from the Cf bottom plate down to its track
+    x = cf_x + 1.5
+    canvas.box(MET3, x - 1.0, tracks[bottom_net] - 0.5, x + 1.0, cf_y + 1.0)
+    via_array(canvas, VIA2, x, tracks[bottom_net], 1.8, 0.8, 0.2, 0.2)
+    reaches[bottom_net] += [x - 1.0, x + 1.0]
+
+    # pins under the switch's rows, each a met3 strip from its track to the bottom edge
+    x = switch_offset.x + max(switch.columns.values()) + 3.0
     for net in PORTS:
         bus = net.lower()
         width = PIN_WIDTH.get(bus, 1.5)
         centre = x + width / 2
-        canvas.box(MET3, x, 0.0, x + width, tracks[bus] + BUS_WIDTH.get(bus, 1.0) / 2)
+        top = tracks[bus] + BUS_WIDTH.get(bus, 1.0) / 2
+        canvas.box(MET3, x, 0.0, x + width, top)
+        canvas.box(MET3_LABEL, x, 0.0, x + width, top)
+        canvas.text(MET3_LABEL, net, centre, top / 2)
         via_array(canvas, VIA2, centre, tracks[bus], width - 0.2, BUS_WIDTH.get(bus, 1.0) - 0.2, 0.2, 0.2)
-        canvas.text(MET3_LABEL, net, centre, 0.5)
-        reaches[bus].append(centre)
+        reaches[bus] += [x, x + width]
         x += width + PIN_SPACE
 
     for net, xs in reaches.items():
         half = BUS_WIDTH.get(net, 1.0) / 2
-        canvas.box(MET2, min(xs) - 1.5, tracks[net] - half, max(xs) + 1.5, tracks[net] + half)
+        canvas.box(MET2, min(xs) - 0.5, tracks[net] - half, max(xs) + 0.5, tracks[net] + half)
     canvas.write(out)
     return canvas
 
