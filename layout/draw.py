@@ -526,12 +526,8 @@ class Block:
     columns: dict
 
 
-def draw_block(name, devices, rows, ports, capacitor_group=None, low_labels=(), floor=None, capacitor_across=None,
-               capacitor_top=None):
-    """Rows, channels, met3 columns on a spine left of the rows, rings, and MIM arrays over a group.
-
-    An array is centred on its group unless it is given its number of columns and its top edge.
-    """
+def draw_block(name, devices, rows, ports, capacitor_group=None, low_labels=(), floor=None):
+    """Rows, channels, met3 columns on a spine left of the rows, rings, and MIM arrays over a group."""
     schematic = set(devices)
     capacitors = merge_capacitors(devices)
     port_nets = {port.lower() for port in ports}
@@ -559,17 +555,16 @@ def draw_block(name, devices, rows, ports, capacitor_group=None, low_labels=(), 
         channel.assign()
     route(canvas, channels, columns)
 
-    # MIM arrays over their group
+    # MIM arrays over their group, or left to the script when there is none
     extra = {}
-    for capacitor in capacitors:
+    for capacitor in capacitors if capacitor_group else []:
         top_net, bottom_net = plates(capacitor)
         x1, y1, x2, y2 = rings[capacitor_group]
         pitch = capacitor.params["w"] + 0.84
-        across = capacitor_across or min(int(capacitor.params.get("m", 1)), int((x2 - 3.0) / pitch))
+        across = min(int(capacitor.params.get("m", 1)), int((x2 - 3.0) / pitch))
         tall = 0.4 + -(-int(capacitor.params.get("m", 1)) // across) * pitch - 0.84
-        bottom = (y1 + y2 - tall) / 2 if capacitor_top is None else capacitor_top - tall
-        width, tall = draw_mim(canvas, capacitor, 1.5, bottom, across)
-        y = bottom + tall / 2
+        width, tall = draw_mim(canvas, capacitor, 1.5, (y1 + y2 - tall) / 2, across)
+        y = (y1 + y2) / 2
         canvas.box(MET3, columns[bottom_net] - COLUMN / 2, y - 1.0, 2.0, y + 1.0)
         canvas.box(MET4, columns[top_net] - 0.5, y - 5.0, 3.0, y - 3.0)
         canvas.square(VIA3, columns[top_net], y - 4.0, 0.2)

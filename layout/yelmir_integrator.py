@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 import draw
-from draw import (MET2, MET3, MET3_LABEL, MET4, VIA2, VIA3, Canvas, Row, column_width, draw_block, draw_mim, draw_rows,
+from draw import (MET2, MET3, MET3_LABEL, MET4, VIA2, VIA3, Canvas, Row, column_width, draw_block, draw_mim,
                   fit, flatten, merge_capacitors, plates, read_subcircuits, via_array)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,8 +15,8 @@ SWITCH_PORTS = ["VDD", "VSS", "RST", "SUM", "OUT"]
 PORTS = ["VDD", "VSS", "SUM", "OUT", "VCM", "RST", "EN", "IBIAS"]
 WIDE = {"vdd": 2.0, "vss": 2.0}
 
-# The 30 pF load hangs from the top of the OTA three units across, which leaves the
-# lower rows free for the Cf array of the level above.
+# The 30 pF load hangs from the top of the OTA, which leaves the lower rows free for the Cf
+# array of the level above.
 LOAD_ACROSS = 3
 CF_ACROSS = 2
 
@@ -70,19 +70,23 @@ def switch_floorplan(devices):
     return [row(["xms"], 12, "switch"), row(["xmi1n", "xmi2n", "xmi1p", "xmi2p"], 4, "driver")]
 
 
-def leaf(name, files, floorplan, ports, **options):
+def leaf(name, files, floorplan, ports):
     devices = read_cell(name, files)
-    block = draw_block(name, devices, floorplan(devices), ports, floor=0.0, **options)
-    block.canvas.write(ROOT / "build" / "gds" / f"{name}.gds")
-    return block
+    return devices, draw_block(name, devices, floorplan(devices), ports, floor=0.0)
 
 
-def ota_leaf():
-    devices = read_cell("integrator_ota", ["integrator_ota"])
-    rings = draw_rows(Canvas("scratch"), devices, ota_floorplan(devices), 0.0)[3]
-    top = max(ring[3] for ring in rings.values()) - 0.5
-    return leaf("integrator_ota", ["integrator_ota"], ota_floorplan, OTA_PORTS, capacitor_group="bias",
-                capacitor_across=LOAD_ACROSS, capacitor_top=top)
+def hang_load(block, load):
+    """The load array hung from the top ring, three units across, with its plates strapped to their columns."""
+    canvas, columns = block.canvas, block.columns
+    top_net, bottom_net = plates(load)
+    rows = -(-int(load.params["m"]) // LOAD_ACROSS)
+    tall = 0.4 + rows * (load.params["w"] + 0.84) - 0.84
+    top = max(ring[3] for ring in block.rings.values()) - 0.5
+    draw_mim(canvas, load, 1.5, top - tall, LOAD_ACROSS)
+    y = top - tall / 2
+    canvas.box(MET3, columns[bottom_net] - 0.3, y - 1.0, 2.0, y + 1.0)
+    canvas.box(MET4, columns[top_net] - 0.5, y - 5.0, 3.0, y - 3.0)
+    via_array(canvas, VIA3, columns[top_net], y - 4.0, column_width(top_net) - 0.2, 1.8, 0.2, 0.2)
 
 
 def place(canvas, block, x, y):
@@ -97,8 +101,11 @@ def place(canvas, block, x, y):
 
 def build(out):
     draw.WIDE.update(WIDE)
-    ota = ota_leaf()
-    switch = leaf("reset_switch", ["reset_switch"], switch_floorplan, SWITCH_PORTS)
+    devices, ota = leaf("integrator_ota", ["integrator_ota"], ota_floorplan, OTA_PORTS)
+    hang_load(ota, merge_capacitors(devices)[0])
+    switch = leaf("reset_switch", ["reset_switch"], switch_floorplan, SWITCH_PORTS)[1]
+    for block in (ota, switch):
+        block.canvas.write(ROOT / "build" / "gds" / f"{block.canvas.cell.name}.gds")
     parent = read_cell("yelmir_integrator", ["yelmir_integrator", "integrator_ota", "reset_switch"])
     cf = merge_capacitors({name: device for name, device in parent.items() if name.startswith("xcf")})[0]
     top_net, bottom_net = (net.lower() for net in plates(cf))
