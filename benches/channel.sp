@@ -1,5 +1,6 @@
 * yelmir channel, four integrations at x = -0.2, 0, 0.2, 0.4
 .include ../ip/yelmir.spice
+.include ../ip/yelmir_integrator.spice
 .include fixture.spice
 
 * Trapezoidal integration rings in the branch currents of the large arm capacitances.

@@ -1,5 +1,6 @@
 * yelmir core transfer, reset closed, x from -0.2 to 0.4 in 25 steps
 .include ../ip/yelmir.spice
+.include ../ip/yelmir_integrator.spice
 .include fixture.spice
 
 Rref_kelvin ref_k ref 0.5

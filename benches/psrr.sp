@@ -1,5 +1,6 @@
 * yelmir supply rejection of the output current, reset closed, both span ends
 .include ../ip/yelmir.spice
+.include ../ip/yelmir_integrator.spice
 .include fixture.spice
 
 Rref_kelvin ref_k ref 0.5

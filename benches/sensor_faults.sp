@@ -1,5 +1,6 @@
 * yelmir beyond the span and with a broken sensor
 .include ../ip/yelmir.spice
+.include ../ip/yelmir_integrator.spice
 .include fixture.spice
 
 * Trapezoidal integration rings in the branch currents of the large arm capacitances.

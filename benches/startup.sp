@@ -1,5 +1,6 @@
 * yelmir start-up of the output current after EN rises at 2 us, reset closed
 .include ../ip/yelmir.spice
+.include ../ip/yelmir_integrator.spice
 .include fixture.spice
 
 * Trapezoidal integration rings in the branch currents of the large arm capacitances.

@@ -1,5 +1,6 @@
 * yelmir supply current at x = +0.4, clock running, one period averaged
 .include ../ip/yelmir.spice
+.include ../ip/yelmir_integrator.spice
 .include fixture.spice
 
 * Trapezoidal integration rings in the branch currents of the large arm capacitances.

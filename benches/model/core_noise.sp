@@ -1,5 +1,6 @@
 * yelmir model block run: output current noise at SUM, reset closed, x = +0.4, 5 Hz to 20 MHz
 .include ../../ip/yelmir.spice
+.include ../../ip/yelmir_integrator.spice
 .include ../fixture.spice
 
 .param x=0.4

@@ -1,5 +1,6 @@
 * yelmir model block run: core transfer with reset closed, x from -0.25 to +0.45
 .include ../../ip/yelmir.spice
+.include ../../ip/yelmir_integrator.spice
 .include ../fixture.spice
 
 Rref_kelvin ref_k ref 0.5

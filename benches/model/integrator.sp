@@ -1,5 +1,6 @@
 * yelmir model block run: integrator transfer, x = 0 and a test current added at SUM
 .include ../../ip/yelmir.spice
+.include ../../ip/yelmir_integrator.spice
 .include ../fixture.spice
 
 * Trapezoidal integration rings in the branch currents of the large arm capacitances.
