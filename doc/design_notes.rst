@@ -388,3 +388,28 @@ figures are from the development decks of each block, except those that name a b
   1/gm of XN5 to VSS, so a capacitor from the gate to VDD would need nanofarads to make it
   follow VDD. A fix needs an output stage held against VDD, which means a new amplifier, loop
   design and layout, and was not tried.
+
+Integrator layout
+-----------------
+
+The integrator is drawn as two leaves and their parent. The OTA is 122 um by 343 um, with its
+30 pF load hung from the top ring over the fold and bias rows. The reset switch sits under the
+OTA's rows, and the ten Cf units form one array of two columns over the OTA's mirror and pair
+rows, with SUM on the capm plate. The whole cell is 122 um by 409 um. The entries below come
+from ``signoff run signoff/yelmir_integrator.toml -j 2`` and from ``--only drc,lvs`` on a
+scratch configuration that lists yelmir_integrator itself.
+
+Pin vias beyond their track
+   The bus tracks first ended 1.5 um beyond the centre of the last pin or drop on them, so the
+   via2 array under a 6 um VDD or VSS pin at the end of a track stood partly off the met2
+   (via2.4 in both decks, 14 places). Each track now runs 0.5 um beyond the edges of every pin
+   and drop that it joins.
+
+Phase margin of the drawn OTA
+   The extracted OTA keeps 57.8 deg at ss_cold against 61.3 deg on the schematic, and its
+   crossing falls by about 6 % at every corner. Magic puts 1.44 pF between OUT and VSS,
+   nearly all of it the met4 sheet of the load over its met3 bottom plate, counted over the
+   whole sheet although the capm plate lies between them. Each fold node (f1, f2) carries
+   about 230 fF of wiring, because it joins three groups of rows. The row holds with 7.8 deg
+   to spare, so both were left as drawn. The same count adds about 0.7 pF across the Cf array
+   in an extraction of the parent.
