@@ -411,5 +411,8 @@ Phase margin of the drawn OTA
    nearly all of it the met4 sheet of the load over its met3 bottom plate, counted over the
    whole sheet although the capm plate lies between them. Each fold node (f1, f2) carries
    about 230 fF of wiring, because it joins three groups of rows. The row holds with 7.8 deg
-   to spare, so both were left as drawn. The same count adds about 0.7 pF across the Cf array
-   in an extraction of the parent.
+   to spare, so both were left as drawn. The same count puts 0.67 pF across the Cf array in
+   an extraction of the parent, which takes the span at OUT from 790.7 mV to 757.1 mV in the
+   channel at tt (scratch configuration with the core and yelmir_integrator listed, against
+   the three leaves in ``signoff/yelmir.toml``). The capm plate shields the met4 sheet from
+   the bottom plate, so the drawn array should lie closer to the schematic's 15 pF than that figure.

@@ -221,6 +221,7 @@ def test_compose_puts_header_and_netlist_after_the_title(tmp_path):
     assert lines[1:3] == ['.include "/runs/header.spice"', '.include "/runs/cells.spice"']
     includes = [line for line in lines[3:] if line.startswith(".include")]
     assert includes == [f'.include "{model_bench.ROOT / "ip" / "yelmir.spice"}"',
+                        f'.include "{model_bench.ROOT / "ip" / "yelmir_integrator.spice"}"',
                         f'.include "{model_bench.ROOT / "benches" / "fixture.spice"}"']
 
 
