@@ -17,7 +17,7 @@ WIDE = {"vdd": 2.0, "vss": 2.0}
 
 # The 30 pF load hangs from the top of the OTA, which leaves the lower rows free for the Cf
 # array of the level above.
-LOAD_ACROSS = 3
+LOAD_ACROSS = 2
 CF_ACROSS = 2
 
 # Bus below the leaves, bottom up. SUM takes the track nearest the leaves, and the supplies
@@ -48,18 +48,20 @@ def ota_floorplan(devices):
         return Row([fit(devices[name], height) for name in names], gap, group)
 
     pair_lower, pair_upper = quads([("xm1", "xm2"), ("xm3", "xm4"), ("xm9", "xm10"), ("xm7", "xm8")])
-    fold_lower, fold_upper = quads([("xmp1", "xmp2"), ("xmpb1", "xmpb2")])
-    cascode_lower, cascode_upper = quads([("xmpc1", "xmpc2")])
+    fold_lower, fold_upper = quads([("xmp1", "xmp2"), ("xmpc1", "xmpc2")])
+    bleed_lower, bleed_upper = quads([("xmpb1", "xmpb2")])
     return [
-        row(["xmt", "xmb0", "xmb1", "xmb2", "xmb3", "xmncb", "xmns"], 40, "mirrors", 0.6),
-        row(pair_lower + ["xmen", "xmon1", "xmon2", "xmon3", "xmon4"], 20, "pair", 0.6),
-        row(pair_upper, 20, "pair", 0.6),
-        row(["xrs", "xrn"], 0, "resistors"),
-        row(["xrp"], 0, "resistors"),
-        row(fold_lower, 40, "fold"),
-        row(fold_upper, 40, "fold"),
-        row(cascode_lower + ["xmpr", "xmprc", "xmpbr", "xmep"], 25, "bias"),
-        row(cascode_upper + ["xmpn", "xmpnc", "xmps", "xmpcb", "xmop1", "xmop2", "xmop3"], 25, "bias"),
+        row(["xmt", "xmen", "xmon1", "xmon2", "xmon3", "xmon4"], 40, "mirrors", 0.6),
+        row(["xmb0", "xmb1", "xmb2", "xmb3", "xmncb", "xmns"], 40, "mirrors", 0.6),
+        row(pair_lower, 25, "pair", 0.6),
+        row(pair_upper, 25, "pair", 0.6),
+        row(["xrs"], 0, "resistors"),
+        row(["xrp", "xrn"], 0, "resistors"),
+        row(fold_lower, 50, "fold"),
+        row(fold_upper, 50, "fold"),
+        row(bleed_lower + ["xmpr", "xmprc"], 50, "bias"),
+        row(bleed_upper + ["xmpn", "xmpnc"], 50, "bias"),
+        row(["xmpcb", "xmpbr", "xmps", "xmep", "xmop1", "xmop2", "xmop3"], 25, "bias"),
     ]
 
 
@@ -83,7 +85,13 @@ def hang_load(block, load):
     tall = 0.4 + rows * (load.params["w"] + 0.84) - 0.84
     top = max(ring[3] for ring in block.rings.values()) - 0.5
     draw_mim(canvas, load, 1.5, top - tall, LOAD_ACROSS)
+
+    # plate columns up to the straps at the middle of the array
     y = top - tall / 2
+    for net in (top_net, bottom_net):
+        reach = max(channel.tracks[net] for channel in block.channels if net in channel.tracks)
+        half = column_width(net) / 2
+        canvas.box(MET3, columns[net] - half, min(reach, y - 5.0), columns[net] + half, y + 1.0)
     canvas.box(MET3, columns[bottom_net] - 0.3, y - 1.0, 2.0, y + 1.0)
     canvas.box(MET4, columns[top_net] - 0.5, y - 5.0, 3.0, y - 3.0)
     via_array(canvas, VIA3, columns[top_net], y - 4.0, column_width(top_net) - 0.2, 1.8, 0.2, 0.2)
