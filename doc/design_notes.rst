@@ -392,12 +392,13 @@ figures are from the development decks of each block, except those that name a b
 Integrator layout
 -----------------
 
-The integrator is drawn as two leaves and their parent. The OTA is 122 um by 343 um, with its
+The integrator is drawn as two leaves and their parent. The OTA is 99 um by 467 um, with its
 30 pF load hung from the top ring over the fold and bias rows. The reset switch sits under the
 OTA's rows, and the ten Cf units form one array of two columns over the OTA's mirror and pair
-rows, with SUM on the capm plate. The whole cell is 122 um by 409 um. The entries below come
-from ``signoff run signoff/yelmir_integrator.toml -j 2`` and from ``--only drc,lvs`` on a
-scratch configuration that lists yelmir_integrator itself.
+rows, with SUM on the capm plate. The whole cell is 99 um by 534 um, so that it fits beside the
+core's lower rows. The entries below come from ``signoff run signoff/yelmir_integrator.toml
+-j 2`` and from ``--only drc,lvs`` on a scratch configuration that lists yelmir_integrator
+itself.
 
 Pin vias beyond their track
    The bus tracks first ended 1.5 um beyond the centre of the last pin or drop on them, so the
@@ -405,14 +406,20 @@ Pin vias beyond their track
    (via2.4 in both decks, 14 places). Each track now runs 0.5 um beyond the edges of every pin
    and drop that it joins.
 
+Load straps beyond their columns
+   With the load two units across, the middle of the array rose above the last OUT track, so
+   the via3 of the top-plate strap stood off the end of the OUT column (via3.4, met3.6) and LVS
+   found one load unit open. The script now carries both plate columns up to the straps.
+
 Phase margin of the drawn OTA
-   The extracted OTA keeps 57.8 deg at ss_cold against 61.3 deg on the schematic, and its
-   crossing falls by about 6 % at every corner. Magic puts 1.44 pF between OUT and VSS,
+   The extracted OTA keeps 58.1 deg at ss_cold against 61.3 deg on the schematic, and its
+   crossing falls by about 6 % at every corner. Magic puts 1.37 pF between OUT and VSS,
    nearly all of it the met4 sheet of the load over its met3 bottom plate, counted over the
    whole sheet although the capm plate lies between them. Each fold node (f1, f2) carries
-   about 230 fF of wiring, because it joins three groups of rows. The row holds with 7.8 deg
+   about 200 fF of wiring, because it joins three groups of rows. The row holds with 8.1 deg
    to spare, so both were left as drawn. The same count puts 0.67 pF across the Cf array in
-   an extraction of the parent, which takes the span at OUT from 790.7 mV to 757.1 mV in the
+   an extraction of the parent, which takes the span at OUT from 790.7 mV to 757.3 mV in the
    channel at tt (scratch configuration with the core and yelmir_integrator listed, against
    the three leaves in ``signoff/yelmir.toml``). The capm plate shields the met4 sheet from
-   the bottom plate, so the drawn array should lie closer to the schematic's 15 pF than that figure.
+   the bottom plate, so the drawn array should lie closer to the schematic's 15 pF than that
+   figure.
