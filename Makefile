@@ -11,24 +11,28 @@ CONFIG := signoff/yelmir.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/yelmir_core.gds
 
-.PHONY: all env channel layout plots margins crossings mismatch wires model-records datasheet results-table test pytest signoff clean
+.PHONY: all tools env channel layout plots margins crossings mismatch wires model-records datasheet results-table test pytest signoff clean
 
 all: test
 
+# apt tools when missing, and a check of what the machine must already hold
+tools:
+	bash tools/install.sh
+
 env: $(VENV)/ready
 
-$(VENV)/ready: requirements.txt
+$(VENV)/ready: requirements.txt | tools
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
 # main function: the whole channel at typical, four outputs and their line error
-channel: env
+channel: env layout
 	signoff sim $(CONFIG) channel --corner tt
 
 layout: $(GDS)
 
-$(GDS): layout/yelmir_core.py $(wildcard ip/*.spice)
+$(GDS): layout/yelmir_core.py $(wildcard ip/*.spice) | tools
 	$(PYTHON_EXE) layout/yelmir_core.py $@
 
 plots: $(GDS)

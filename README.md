@@ -115,27 +115,39 @@ corner and both span ends to `doc/margins.rst`, on the schematic netlists.
 
 ## Commands
 
-The project needs the `signoff` command, its sign-off tool, which runs the benches at every
-corner and holds each figure to the specification. Only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every figure still missed stands in `signoff/pending`.
+The machine must already hold the project's sign-off tool `signoff`, the SKY130 kit under
+`PDK_ROOT` (default `/opt/pdk`), and a Python with the klayout module in `PYTHON_EXE` (default
+`/opt/eda/bin/python3`). Everything else is set up by the first two commands below on a fresh
+clone. `tools/install.sh` installs ngspice, Magic, Netgen, make and python3-venv with apt-get
+when one of them is missing, and fails with a message when signoff, the kit or klayout is not
+there. The Python environment is then built in `build/venv` from `requirements.txt`, and every
+layout is drawn into `build/gds/`. CI runs the same script.
+
+signoff runs the benches at every corner and holds each figure to the specification. Only a
+last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every figure still missed
+stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make channel` | Runs the whole channel at the typical corner and prints the four outputs (`out_xm020` to `out_xp040`, volts) and `line_error_pct` |
-| `make layout` | Draws the core into `build/gds/yelmir_core.gds` with `$PYTHON_EXE` (a Python with the klayout module) |
+| `make channel` | Sets up the machine, the environment and the layout, then runs the whole channel at the typical corner and prints the four outputs (`out_xm020` to `out_xp040`, volts) and `line_error_pct` |
+| `make test` | Sets up the same, runs the measurement tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, as CI does |
+| `make layout` | Draws the core into `build/gds/yelmir_core.gds` with `$PYTHON_EXE` |
 | `make plots` | Renders the layout to `doc/layout.png` |
 | `make margins` | Simulates the whole channel at every corner and both span ends, and writes the least saturation margin of every signal-path transistor to `doc/margins.rst`. It fails when a run fails or a device keeps less than 50 mV |
 | `make crossings` | Runs the shortest benches at 40 crossing corners and writes `results/crossings.rst`, misses included |
 | `make mismatch` | Runs the linearity bench with 200 fixed-seed mismatch samples at tt and writes `results/mismatch.rst` |
 | `make wires` | Runs the linearity bench at three corners with the core extracted with and without wire resistance, and writes `results/wire_resistance.rst` |
-| `make datasheet` | Runs the eight `signoff sim` commands behind the datasheet's curves (the linearity bench at five corners and five temperatures, loop, noise, startup, waveform, psrr and sensor_faults), draws `doc/plots/*.png` and writes their figures to `results/datasheet_runs.rst`. A failed run fails the target |
+| `make datasheet` | Runs the `signoff sim` commands behind the datasheet's curves and special cases, draws `doc/plots/*.png` and writes their figures to `results/datasheet_runs.rst`. A failed run fails the target |
 | `make model-records` | Runs the model bench at the five corners and writes the model's records to `results/model_*.rst` and `results/model_transfer.csv` |
 | `make results-table` | Writes `doc/results.rst` and the README's results table from the last `signoff run` of each configuration |
-| `make test` | Runs the measurement tests, draws the layout and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, as CI does |
 
-Each builds a Python environment in `build/venv` from `requirements.txt` first. ngspice 45,
-Magic, Netgen, `signoff`, a Python with the klayout module in `PYTHON_EXE`, and the SKY130 kit
-under `PDK_ROOT` must be on the machine.
+A hand-run `signoff sim` needs the environment's Python first on the path, since the benches'
+post scripts import numpy from it:
+
+```
+export PATH=$PWD/build/venv/bin:$PATH
+signoff sim signoff/yelmir.toml linearity --corner tt -j 2 --samples 0
+```
 
 ## Layout of the project
 
