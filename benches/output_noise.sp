@@ -28,7 +28,7 @@ set num_threads=1
 set filetype=ascii
 
 * core current noise at SUM, reset closed
-noise v(sum_current) Iiref dec 20 5 300k
+noise v(sum_current) Iiref dec 20 5 50Meg
 setplot previous
 wrdata output_noise_core.data onoise_spectrum
 

@@ -253,7 +253,7 @@ def noise_raw(path, frequency, integrator, core_device):
 def output_noise_run(folder, span=0.7, integrator_reset=20e-9, integrator_open=30e-9, swap=False):
     folder.mkdir()
     frequency = np.logspace(1, 9, 81)
-    core = np.logspace(0.5, 6.5, 121)
+    core = np.logspace(0.5, 7.5, 141)
     write_columns(folder / "output_noise_core.data", core, np.full_like(core, 1e-12))
     noise_raw(folder / "output_noise_reset.raw", frequency, single_pole(frequency, integrator_reset, 1e6), np.full_like(frequency, 1e-9))
     # The core's share with reset open is large at low frequency and must not count.
@@ -293,8 +293,10 @@ def test_device_noise_keeps_totals_and_refuses_a_wrong_sum(tmp_path):
 def test_output_noise_command_known_answer(tmp_path, capsys):
     assert measure.main(["output_noise", str(output_noise_run(tmp_path / "run"))]) == 0
     values = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    # 1 pA/rtHz into SUM, sinc-weighted over 10 Hz to 250 kHz, through 0.7 V per 6 uA.
-    core = 1e-12 * math.sqrt(193413.7) * 0.7 / 6e-6
+    # 1 pA/rtHz into SUM, sinc-weighted over 10 Hz to 30 MHz, through 0.7 V per 6 uA. The sinc's
+    # whole integral is 1/(2T), less about 10 Hz below the band and 1/(2 pi^2 T^2 30 MHz) above it.
+    time = 2e-6
+    core = 1e-12 * math.sqrt(1 / (2 * time) - 10 - 1 / (2 * math.pi ** 2 * time ** 2 * 30e6)) * 0.7 / 6e-6
     ota = single_pole_rms(30e-9, 2e6, 1e4, 1e9)
     reset = single_pole_rms(20e-9, 1e6, 10, 1e9)
     assert values["core_uv"] == pytest.approx(core * 1e6, rel=2e-3)
@@ -329,6 +331,30 @@ def test_output_noise_refuses_a_sweep_that_ends_too_soon(tmp_path, capsys):
     noise_raw(folder / "output_noise_open.raw", frequency, np.full_like(frequency, 30e-9), 1e-3 / frequency)
     assert measure.main(["output_noise", str(folder)]) == 1
     assert "last decade" in capsys.readouterr().err
+
+
+def test_output_noise_refuses_a_core_sweep_that_stops_at_the_clock(tmp_path, capsys):
+    folder = output_noise_run(tmp_path / "run")
+    core = np.logspace(0.5, 5.5, 101)
+    write_columns(folder / "output_noise_core.data", core, np.full_like(core, 1e-12))
+    assert measure.main(["output_noise", str(folder)]) == 1
+    assert "not 10 to 3e+07 Hz" in capsys.readouterr().err
+
+
+def test_output_noise_counts_a_core_peak_above_the_clock(tmp_path, capsys):
+    # A tenfold density from 500 kHz to 700 kHz, where the sinc's second lobe lies.
+    measure.main(["output_noise", str(output_noise_run(tmp_path / "flat"))])
+    flat = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    folder = output_noise_run(tmp_path / "peak")
+    core = np.logspace(0.5, 7.5, 1401)
+    density = np.where((core > 5e5) & (core < 7e5), 1e-11, 1e-12)
+    write_columns(folder / "output_noise_core.data", core, density)
+    measure.main(["output_noise", str(folder)])
+    peak = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    time = 2e-6
+    lobe = 99e-24 * (np.trapezoid(np.sinc(np.linspace(5e5, 7e5, 20001) * time) ** 2, dx=10.0))
+    expected = math.sqrt((float(flat["core_uv"]) * 1e-6 * 6e-6 / 0.7) ** 2 + lobe) * 0.7 / 6e-6
+    assert float(peak["core_uv"]) == pytest.approx(expected * 1e6, rel=2e-2)
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "word", "count", "log"])

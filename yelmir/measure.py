@@ -14,6 +14,7 @@ SPAN_CURRENT = (SPAN_X[1] - SPAN_X[0]) * GAIN
 INTEGRATION_TIME = 2e-6
 NOISE_BAND = (10.0, 250e3)
 OUTPUT_NOISE_TOP = 1e9
+CORE_NOISE_TOP = 30e6
 OPEN_NOISE_LOW = 10e3
 INTEGRATOR_DEVICES = "xdut.xintegrator."
 SETTLE_TOLERANCE = 1e-3 * SPAN_CURRENT
@@ -304,30 +305,35 @@ def share_density(devices, marker):
     return np.sqrt(sum(density ** 2 for density in chosen))
 
 
-def output_noise(core, reset, opened, levels, top=OUTPUT_NOISE_TOP):
+def output_noise(core, reset, opened, levels, top=OUTPUT_NOISE_TOP, core_top=CORE_NOISE_TOP):
     """The three parts of the noise at OUT sampled at the end of an integration, and the span.
 
-    core is (frequency, density) of the current into SUM with reset closed, referred to OUT
-    through the charge gain that the two transients show. reset and opened are (frequency,
-    density) of the integrator's own noise at OUT with reset closed and open, each integrated
-    over the whole bandwidth. The reset-open part starts at OPEN_NOISE_LOW, since the bench's
-    DC path sets its noise gain below that, and noise that slow is the same at reset and at the
-    sample, so the reset-closed part holds it once.
+    core is (frequency, density) of the current into SUM with reset closed, weighted by the
+    integration's sinc up to core_top and referred to OUT through the charge gain that the two
+    transients show. OUT is sampled, so the core's noise above the 250 kHz clock folds into the
+    sample and is counted past the loop's peak and the OTA's crossing. reset and opened are
+    (frequency, density) of the integrator's own noise at OUT with reset closed and open, each
+    integrated over the whole bandwidth. The reset-open part starts at OPEN_NOISE_LOW, since the
+    bench's DC path sets its noise gain below that, and noise that slow is the same at reset and at
+    the sample, so the reset-closed part holds it once.
     """
     span = levels["out_xm020"] - levels["out_xp040"]
     charge = levels["iout_xp040"] - levels["iout_xm020"]
     if span <= 0 or charge <= 0:
         raise MeasureError(f"OUT must fall and IOUT rise from x = -0.2 to +0.4, got {span:g} V and {charge:g} A")
     transimpedance = span / charge
-    parts = {
-        "core": sinc_weighted_rms(*core) * transimpedance,
-        "ota": band_rms(*opened, (OPEN_NOISE_LOW, top)),
-        "reset": band_rms(*reset, (NOISE_BAND[0], top)),
-    }
-    for name, (frequency, density) in (("reset", reset), ("ota", opened)):
-        tail = band_rms(frequency, density, (top / 10, top))
+    bands = {"core": (NOISE_BAND[0], core_top), "ota": (OPEN_NOISE_LOW, top), "reset": (NOISE_BAND[0], top)}
+    weights = {"core": INTEGRATION_TIME, "ota": None, "reset": None}
+    spectra = {"core": core, "ota": opened, "reset": reset}
+    parts = {name: band_rms(*spectra[name], bands[name], weights[name]) for name in bands}
+    parts["core"] *= transimpedance
+    for name, (frequency, density) in spectra.items():
+        high = bands[name][1]
+        tail = band_rms(frequency, density, (high / 10, high), weights[name])
+        if name == "core":
+            tail *= transimpedance
         if tail ** 2 > 0.02 * parts[name] ** 2:
-            raise MeasureError(f"the last decade below {top:g} Hz holds over 2 % of the {name} noise power, so the sweep misses part of it")
+            raise MeasureError(f"the last decade below {high:g} Hz holds over 2 % of the {name} noise power, so the sweep misses part of it")
     total = math.sqrt(sum(value ** 2 for value in parts.values()))
     return parts, span, INTEGRATION_TIME * charge / span, 20 * math.log10(span / total)
 
