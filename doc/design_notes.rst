@@ -312,6 +312,15 @@ Test currents lost across reset
    run repeated the first. The deck now steps the current with ``foreach`` over a list of
    words, which ngspice keeps as variables outside any plot.
 
+Integrator fitted on the channel's own runs
+   The integrator's parameters were fitted on the channel at x = 0 with a test current added,
+   sampled at the channel's own instant, so the model row repeated its own fit and would have
+   passed with a wrong structure. The integrator is now fitted alone, with an ideal current into
+   SUM at 1 and 3 us integrations (``benches/model/integrator_lengths.sp``), and the channel's
+   2 us is used only to predict. The row then reads 0.016 % at tt and 0.033 % at ss_hot
+   (``signoff sim signoff/yelmir.toml model --corner tt,ss_hot -j 2``), and
+   ``tests/test_timing.py`` ties the model's instants to the decks' RST pulses.
+
 Loop peak outside the white plus 1/f density
    The core's current noise has the equipotential loop's peak near 0.6 MHz and rises again
    above 5 MHz (core noise block run of the model bench, tt), which a white plus 1/f density
@@ -368,12 +377,12 @@ figures are from the development decks of each block, except those that name a b
   lower VCPC for the copy cascodes takes from that margin.
 - About 5 nA leaks into SUM at ff_hot while EN is low, which matters once a second core shares
   SUM.
-- The core's current noise alone allows 73.97 dB at OUT, and the integrator brings the
-  ``output_noise`` row to 73.60 dB at ss_hot (141, 29 and 30 uV from the core, the OTA and
-  reset, whole run of ``signoff/yelmir.toml``). The core part counts the band from 10 Hz to
-  250 kHz, as the specification's noise row does. Counting its sinc-weighted noise up to
-  10 MHz as well added 12 % to it on the first core (development run at ss_hot), which would
-  take about 1 dB off the core part.
+- The core's current noise alone allows 73.97 dB at OUT over the specification's band. OUT is
+  sampled, so the ``output_noise`` row counts the core's sinc-weighted noise up to 30 MHz,
+  past the loop's peak near 0.63 MHz, and reads 72.63 dB at ss_hot (159, 29 and 30 uV from
+  the core, the OTA and reset, ``signoff sim signoff/yelmir.toml output_noise --corner
+  ss_hot,tt -j 2``, 73.50 dB at tt). Counting the core to 250 kHz alone gave 73.60 dB in the
+  same row, so the band above the clock costs 1 dB and leaves 0.63 dB to spare.
 - The integrator's own noise leaves out the bench's 1 kOhm in series with VCM, which adds
   18 uV at OUT with reset closed at ss_hot. The chip's VCM source needs a decoupling
   capacitor or a low impedance.

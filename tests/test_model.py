@@ -64,21 +64,21 @@ def test_core_offset_and_gain_error_of_a_known_line():
     assert figures["gain_error_pct"] == pytest.approx(2.0)
 
 
-def synthetic_runs(integrator, currents):
+def synthetic_runs(integrator, currents, lengths=(1e-6, 3e-6)):
     runs = []
-    for current in currents:
-        level = model.reset_level(current, integrator)
-        step = model.sum_step(current, integrator)
-        slope = -current / integrator["feedback_capacitance"]
-        runs.append([current, level, 0.9 + 1e3 * current, 0.7 + slope * 0.9e-6, 0.7 + slope * 1.9e-6,
-                     model.out_level(current, integrator), 0.9 + 1e3 * current + step])
+    for length in lengths:
+        for current in currents:
+            level = model.reset_level(current, integrator)
+            step = model.sum_step(current, integrator)
+            runs.append([current, length, level, 0.9 + 1e3 * current, model.out_level(current, integrator, length),
+                         0.9 + 1e3 * current + step])
     return np.array(runs)
 
 
 def test_integrator_fit_recovers_known_parameters():
     integrator = {"reset_level": 0.8999, "reset_slope": 330.0, "opening_step": 3.6e-3, "feedback_capacitance": 15.2e-12,
                   "sum_capacitance": 1.3e-12, "sum_step_linear": 1.05e3, "sum_step_square": 1.8e6,
-                  "integration_time": model.SAMPLE_TIME - model.INTEGRATION_START}
+                  "integration_time": model.CHANNEL_TIME}
     currents = np.linspace(-2.5e-6, 4.5e-6, 8)
     fitted, residual = model.fit_integrator(synthetic_runs(integrator, currents))
     for name, value in integrator.items():
@@ -86,15 +86,31 @@ def test_integrator_fit_recovers_known_parameters():
     assert residual < 1e-12
 
 
-def test_integrator_fit_rejects_short_and_rising_runs():
+def test_integrator_fit_needs_two_lengths_and_a_falling_out():
     integrator = ideal_parameters()["integrator"]
     runs = synthetic_runs(integrator, np.linspace(-2e-6, 4e-6, 8))
-    with pytest.raises(model.ModelError):
+    with pytest.raises(model.ModelError, match="at least 6 rows"):
         model.fit_integrator(runs[:4])
+    with pytest.raises(model.ModelError, match="two integration lengths"):
+        model.fit_integrator(runs[:8])
     rising = runs.copy()
-    rising[:, [3, 4]] = rising[:, [4, 3]]
-    with pytest.raises(model.ModelError):
+    rising[:, 4] = 1.8 - rising[:, 4]
+    with pytest.raises(model.ModelError, match="does not fall"):
         model.fit_integrator(rising)
+
+
+def test_a_wrong_structure_shows_at_the_channel_length():
+    # OUT that bends with the charge, as an OTA short of gain would make it, is fitted at 1 and
+    # 3 us and then missed at the channel's 2 us, which a fit at 2 us alone would hide.
+    integrator = ideal_parameters()["integrator"]
+    runs = synthetic_runs(integrator, np.linspace(-2e-6, 4e-6, 8))
+    bend = lambda charge: 5e-3 * (charge / 8e-12) ** 2
+    runs[:, 4] += bend(runs[:, 0] * runs[:, 1])
+    fitted, residual = model.fit_integrator(runs)
+    current = np.linspace(-2e-6, 4e-6, 4)
+    truth = model.out_level(current, integrator) + bend(current * model.CHANNEL_TIME)
+    assert residual > 1e-4
+    assert np.max(np.abs(model.out_level(current, fitted) - truth)) > 1e-4
 
 
 # noise
@@ -224,17 +240,18 @@ def test_compose_puts_header_and_netlist_after_the_title(tmp_path):
                         f'.include "{model_bench.ROOT / "benches" / "fixture.spice"}"']
 
 
-def test_integrator_rows_add_the_core_current(tmp_path):
-    path = tmp_path / "integrator.data"
-    path.write_text("integrator_run 1e-06 0.9 0.9 0.8 0.7 0.67 0.901 -2e-09\n")
+def test_integrator_rows_carry_their_integration_time(tmp_path):
+    path = tmp_path / "integrator_lengths.data"
+    path.write_text("integrator_run 1e-06 5.0005E-06 5.999E-06 0.9 0.9 0.67 0.901\n")
     runs = model_bench.read_integrator_runs(path)
-    assert runs[0, 0] == pytest.approx(1e-6 - 2e-9)
-    assert list(runs[0, 1:]) == pytest.approx([0.9, 0.9, 0.8, 0.7, 0.67, 0.901])
+    assert runs[0, 0] == pytest.approx(1e-6)
+    assert runs[0, 1] == pytest.approx(0.9985e-6)
+    assert list(runs[0, 2:]) == pytest.approx([0.9, 0.9, 0.67, 0.901])
 
 
 def test_garbled_integrator_rows_fail(tmp_path):
-    path = tmp_path / "integrator.data"
-    for text in ("integrator_run 1e-06 0.9 0.9 0.8 0.7 0.67 0.901\n", "integrator_run 1e-06 0.9 0.9 0.8 0.7 0.67 0.901 x\n", ""):
+    path = tmp_path / "integrator_lengths.data"
+    for text in ("integrator_run 1e-06 5e-06 6e-06 0.9 0.9 0.67\n", "integrator_run 1e-06 5e-06 6e-06 0.9 0.9 0.67 x\n", ""):
         path.write_text(text)
         with pytest.raises(MeasureError):
             model_bench.read_integrator_runs(path)

@@ -11,10 +11,11 @@ from yelmir.measure import (INTEGRATION_TIME, NOISE_BAND, OPEN_NOISE_LOW, OUTPUT
 CLOCK_PERIOD = 4e-6
 CHANNEL_X = (-0.2, 0.0, 0.2, 0.4)
 
-# The integration runs from the middle of RST's falling edge to the sample, 1 ns before RST rises.
+# The channel's fourth integration runs from the middle of RST's falling edge to the sample, 1 ns
+# before RST rises. The integrator's own runs carry their instants with them.
 INTEGRATION_START = 14.0005e-6
 SAMPLE_TIME = 15.999e-6
-RAMP_TIMES = (14.9e-6, 15.9e-6)
+CHANNEL_TIME = SAMPLE_TIME - INTEGRATION_START
 
 # dynamic range: the average of this many consecutive conversions, noise from 10 Hz
 AVERAGED_CONVERSIONS = 16
@@ -62,18 +63,19 @@ def sum_step(current, integrator):
     return integrator["sum_step_linear"] * current + integrator["sum_step_square"] * current ** 2
 
 
-def out_level(current, integrator):
-    """OUT at the sample.
+def out_level(current, integrator, time=None):
+    """OUT at the sample, after the channel's integration time unless time is given.
 
     The charge I*T goes onto Cf, less what SUM's step leaves on Cf and on SUM's own capacitance,
     so OUT falls by I*T/Cf and rises again by (1 + Csum/Cf) times the step. The switch's charge
     and the OTA's settling when reset opens add a step of their own.
     """
     current = np.asarray(current, dtype=float)
+    time = integrator["integration_time"] if time is None else np.asarray(time, dtype=float)
     capacitance = integrator["feedback_capacitance"]
     loss = 1 + integrator["sum_capacitance"] / capacitance
     return (reset_level(current, integrator) + integrator["opening_step"]
-            - integrator["integration_time"] * current / capacitance + loss * sum_step(current, integrator))
+            - time * current / capacitance + loss * sum_step(current, integrator))
 
 
 def channel_out(x, parameters):
@@ -142,10 +144,11 @@ def sinc_weight(frequency, time=INTEGRATION_TIME):
 
 
 def conversion_noise(parameters, band=NOISE_BAND, top=OUTPUT_NOISE_TOP):
-    """rms noise of OUT at one sample, in volts, as the benches count it.
+    """rms noise of OUT at one sample, in volts.
 
-    The core's current is weighted by the integration's sinc over the band and referred to OUT
-    by the transimpedance. The integrator's own noise is its density at OUT with reset closed,
+    The core's current is weighted by the integration's sinc over the specification's band and
+    referred to OUT by the transimpedance. The output_noise row counts the core to 30 MHz, where
+    the fitted density misses the loop's peak, so the model's core part is the lower one. The integrator's own noise is its density at OUT with reset closed,
     held when reset opens, plus its density with reset open from OPEN_NOISE_LOW, each to top.
     """
     zout = transimpedance(parameters)
@@ -198,36 +201,43 @@ def fit_core(x, current, span=SPAN_X):
     return core, float(residual)
 
 
-def fit_integrator(runs, start=INTEGRATION_START, sample=SAMPLE_TIME, ramp=RAMP_TIMES):
-    """Integrator parameters from runs at several currents into SUM.
+def fit_integrator(runs, time=CHANNEL_TIME):
+    """Integrator parameters from runs of an ideal current into SUM at two or more integration lengths.
 
-    runs holds one row for each current: the current, OUT and SUM just before reset opens, OUT at
-    the two ramp times, and OUT and SUM at the sample. Cf comes from the ramp's slope alone,
-    where SUM stands still, and Csum and the opening step from what is left at the sample.
+    runs holds one row for each run: the current, the integration time, OUT and SUM just before
+    reset opens, and OUT and SUM at the sample. The lengths differ from the channel's, so Cf is
+    told apart from SUM's step by how OUT moves with the length, and the channel's own time comes
+    in only when the model is used.
     """
     runs = np.asarray(runs, dtype=float)
-    if runs.ndim != 2 or runs.shape[1] != 7 or len(runs) < 5 or not np.all(np.isfinite(runs)):
-        raise ModelError("the integrator runs must be at least 5 rows of 7 finite numbers")
-    current, out_reset, sum_reset, ramp1, ramp2, out_end, sum_end = runs.T
+    if runs.ndim != 2 or runs.shape[1] != 6 or len(runs) < 6 or not np.all(np.isfinite(runs)):
+        raise ModelError("the integrator runs must be at least 6 rows of 6 finite numbers")
+    current, length, out_reset, sum_reset, out_end, sum_end = runs.T
+    if np.any(length <= 0):
+        raise ModelError("an integration time is not positive")
+    if len(np.unique(np.round(length, 12))) < 2:
+        raise ModelError("the integrator runs need two integration lengths or more")
     if np.ptp(current) <= 0:
         raise ModelError("the integrator runs share one current")
 
     reset_slope, level = np.polyfit(current, out_reset, 1)
-    step_square, step_linear, _ = np.polyfit(current, sum_end - sum_reset, 2)
-    ramp_slope, _ = np.polyfit(current, (ramp2 - ramp1) / (ramp[1] - ramp[0]), 1)
-    if ramp_slope >= 0:
-        raise ModelError("OUT does not fall faster for a larger current into SUM")
-    capacitance = -1 / ramp_slope
-    time = sample - start
-
-    left = out_end - (level + reset_slope * current) + time * current / capacitance
-    basis = np.vstack([np.ones_like(current), sum_end - sum_reset]).T
-    (opening, loss), *_ = np.linalg.lstsq(basis, left, rcond=None)
+    step = sum_end - sum_reset
+    step_square, step_linear, _ = np.polyfit(current, step, 2)
+    left = out_end - (level + reset_slope * current)
+    basis = np.vstack([np.ones_like(current), -length * current, step]).T
+    # columns scaled to one, since the charge is twelve decades below the others
+    scale = np.max(np.abs(basis), axis=0)
+    scale[scale == 0] = 1
+    solution, *_ = np.linalg.lstsq(basis / scale, left, rcond=None)
+    opening, inverse, loss = solution / scale
+    if inverse <= 0:
+        raise ModelError("OUT does not fall further for a larger charge into SUM")
+    capacitance = 1 / inverse
     integrator = {"reset_level": level, "reset_slope": reset_slope, "opening_step": opening,
                   "feedback_capacitance": capacitance, "sum_capacitance": (loss - 1) * capacitance,
                   "sum_step_linear": step_linear, "sum_step_square": step_square, "integration_time": time}
     integrator = {key: float(value) for key, value in integrator.items()}
-    residual = np.max(np.abs(out_level(current, integrator) - out_end))
+    residual = np.max(np.abs(out_level(current, integrator, length) - out_end))
     return integrator, float(residual)
 
 

@@ -21,17 +21,17 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
     "core_transfer": ROOT / "benches" / "model" / "core_transfer.sp",
     "core_noise": ROOT / "benches" / "model" / "core_noise.sp",
-    "integrator": ROOT / "benches" / "model" / "integrator.sp",
+    "integrator_lengths": ROOT / "benches" / "model" / "integrator_lengths.sp",
     "output_noise": ROOT / "benches" / "output_noise.sp",
     "channel": ROOT / "benches" / "channel.sp",
 }
-BLOCKS = ("core_transfer", "core_noise", "integrator", "output_noise")
+BLOCKS = ("core_transfer", "core_noise", "integrator_lengths", "output_noise")
 # ngspice's progress lines end without a newline, so an error may start in the middle of a line.
 FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|\bfailed!|"
                      r"transient op|no such command|unable to open")
 RESET_NOISE_BAND = (10.0, 1e6)
 OPEN_NOISE_BAND = (OPEN_NOISE_LOW, 1e6)
-INTEGRATOR_ROW = re.compile(r"^integrator_run((?:\s+\S+){8})\s*$")
+INTEGRATOR_ROW = re.compile(r"^integrator_run((?:\s+\S+){7})\s*$")
 
 
 def compose(template, header, netlist):
@@ -62,10 +62,7 @@ def simulate(name, folder, header, netlist):
 
 
 def read_integrator_runs(path):
-    """Rows of current, OUT and SUM before reset opens, OUT on the ramp, OUT and SUM at the sample.
-
-    The current is the test current plus the core's own at x = 0.
-    """
+    """Rows of current, integration time, OUT and SUM before reset opens, and OUT and SUM at the sample."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -78,9 +75,9 @@ def read_integrator_runs(path):
         except ValueError:
             values = None
         if values is None:
-            raise MeasureError(f"{path}:{number}: expected integrator_run and 8 numbers, got {line.strip()[:80]!r}")
-        test, out_reset, sum_reset, ramp1, ramp2, out_end, sum_end, core = values
-        rows.append([test + core, out_reset, sum_reset, ramp1, ramp2, out_end, sum_end])
+            raise MeasureError(f"{path}:{number}: expected integrator_run and 7 numbers, got {line.strip()[:80]!r}")
+        current, start, sample, out_reset, sum_reset, out_end, sum_end = values
+        rows.append([current, sample - start, out_reset, sum_reset, out_end, sum_end])
     if not rows:
         raise MeasureError(f"{path} holds no runs")
     return np.array(rows)
@@ -95,7 +92,7 @@ def fit(folder):
     """The model's parameters from the block runs in folder, and how well each fit holds."""
     transfer = read_columns(folder / "core_transfer.data", 6)
     core, core_residual = model.fit_core(transfer[:, 0] / R_NOMINAL - 1, transfer[:, 1])
-    integrator, integrator_residual = model.fit_integrator(read_integrator_runs(folder / "integrator.data"))
+    integrator, integrator_residual = model.fit_integrator(read_integrator_runs(folder / "integrator_lengths.data"))
     spectrum = read_columns(folder / "core_noise.data", 2)
     core_noise, core_noise_error = model.fit_density(spectrum[:, 0], spectrum[:, 1], model.CORE_NOISE_FIT)
     reset_noise, reset_error = model.fit_density(*integrator_noise(folder, "reset"), RESET_NOISE_BAND, pole=True)

@@ -138,7 +138,8 @@ def noise(runs):
         dynamic.append([corner, f"{parts['core'] * 1e6:.1f}", f"{parts['reset'] * 1e6:.1f}", f"{parts['ota'] * 1e6:.1f}",
                         f"{model.conversion_snr_db(parameters):.2f}", *ranges])
     lines += ["Noise at OUT and dynamic range", "------------------------------", "",
-              "The first four columns are one conversion as the output_noise row counts it. The dynamic",
+              "The first four columns are one conversion with the core's part counted to 250 kHz, where",
+              "the output_noise row counts it to 30 MHz. The dynamic",
               "range is the span over the rms noise of the mean of N consecutive conversions, with the",
               f"1/f terms counted from {model.LOWEST_FREQUENCY:g} Hz and white noise over its whole band. The",
               f"specification's stretch row takes N = {model.AVERAGED_CONVERSIONS}.", ""]
