@@ -16,6 +16,13 @@ tran 5n 40u 0 20n
 meas tran supply_en_low avg i(vsupply) from=0.5u to=1.9u
 let en_low_supply_ua = -supply_en_low*1e6
 print en_low_supply_ua
+
+* inrush when EN rises, peak and charge above the EN-low current over the first 20 ns
+meas tran supply_peak min i(vsupply) from=2u to=2.2u
+meas tran supply_charge integ i(vsupply) from=2u to=2.02u
+let inrush_peak_ma = -supply_peak*1e3
+let inrush_charge_pc = -(supply_charge - supply_en_low*20e-9)*1e12
+print inrush_peak_ma inrush_charge_pc
 wrdata startup.data i(vmeter)
 .endc
 .end
