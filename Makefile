@@ -52,10 +52,11 @@ wires: env layout
 model-records: env layout
 	$(PYTHON) -m yelmir.model_records -j 5
 
-# the datasheet's results table from the last signoff run of each configuration
+# the datasheet's results table and electrical characteristics, after make signoff and make datasheet
 RUN ?= the last signoff run of each configuration in build/signoff
 results-table: env
 	$(PYTHON) -m yelmir.results_table build/signoff doc/results.rst --readme README.md --run "$(RUN)"
+	$(PYTHON) -m yelmir.characteristics build/signoff/yelmir $(DATASHEET)/characteristics doc/characteristics.rst --run "$(RUN)"
 
 # saturation margin of every signal-path transistor, five corners and both span ends
 margins: env
@@ -64,7 +65,8 @@ margins: env
 # datasheet curves and figures
 # Each run leaves its command beside its results, since results/datasheet_runs.rst quotes it.
 DATASHEET := build/datasheet
-DATASHEET_RUNS := transfer loop noise startup waveform psrr sensor_faults temperature
+DATASHEET_CORES ?= 4
+DATASHEET_RUNS := transfer loop noise startup waveform psrr sensor_faults temperature channel_temperature channel_supply characteristics
 datasheet-transfer: SIM = linearity --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
 datasheet-loop: SIM = loop --corner ss_cold --at x=0.4
 datasheet-noise: SIM = noise --corner ss_hot
@@ -73,13 +75,16 @@ datasheet-waveform: SIM = waveform --corner tt
 datasheet-psrr: SIM = psrr --corner tt
 datasheet-sensor_faults: SIM = sensor_faults --corner tt
 datasheet-temperature: SIM = linearity --corner tt --at temp=-40,0,27,85,125
+datasheet-channel_temperature: SIM = channel --corner tt --at temp=-40,27,85,125
+datasheet-channel_supply: SIM = channel --corner tt --at vdd=1.62,1.8,1.98
+datasheet-characteristics: SIM = noise output_noise psrr --corner tt,ss_hot,ss_cold,ff_cold,ff_hot
 
-# Each run already takes four cores, so the runs go one after another even under make -j.
+# Each run already takes several cores, so the runs go one after another even under make -j.
 .NOTPARALLEL: datasheet
 
 $(addprefix datasheet-,$(DATASHEET_RUNS)): datasheet-%: env layout
-	signoff sim $(CONFIG) $(SIM) --samples 0 -j 4 --out $(DATASHEET)/$*
-	echo "signoff sim $(CONFIG) $(SIM) --samples 0 -j 4 --out $(DATASHEET)/$*" > $(DATASHEET)/$*/command
+	signoff sim $(CONFIG) $(SIM) --samples 0 -j $(DATASHEET_CORES) --out $(DATASHEET)/$*
+	echo "signoff sim $(CONFIG) $(SIM) --samples 0 -j $(DATASHEET_CORES) --out $(DATASHEET)/$*" > $(DATASHEET)/$*/command
 
 datasheet: $(addprefix datasheet-,$(DATASHEET_RUNS))
 	$(PYTHON) -m yelmir.sheet plots $(DATASHEET) doc/plots

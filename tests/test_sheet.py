@@ -129,3 +129,19 @@ def test_run_command_must_be_a_signoff_command(tmp_path):
     (tmp_path / "psrr" / "command").write_text("\n")
     with pytest.raises(measure.MeasureError):
         sheet.run_command(tmp_path, "psrr")
+
+
+# channel runs
+
+def test_span_and_mid_scale_of_the_channel_levels():
+    span, middle = sheet.span_and_middle([1.17, 0.90, 0.64, 0.38])
+    assert span == pytest.approx(0.79)
+    assert middle == pytest.approx(0.775)
+
+
+def test_psrr_post_prints_100_khz_too(tmp_path, capsys):
+    frequency = np.logspace(2, 7, 101)
+    write_psrr(tmp_path, {"xm020": 1j * 1e-9 * frequency, "xp040": 2j * 1e-9 * frequency}, frequency)
+    assert sheet.main(["psrr", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["psrr_x_per_v_100khz"]) == pytest.approx(20.0, rel=1e-5)

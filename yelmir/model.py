@@ -178,8 +178,8 @@ def averaged_noise(parameters, count, low=LOWEST_FREQUENCY, top=OUTPUT_NOISE_TOP
     return math.sqrt(white + flicker)
 
 
-def dynamic_range_db(parameters, count=AVERAGED_CONVERSIONS):
-    return 20 * math.log10(out_span(parameters) / averaged_noise(parameters, count))
+def dynamic_range_db(parameters, count=AVERAGED_CONVERSIONS, low=LOWEST_FREQUENCY):
+    return 20 * math.log10(out_span(parameters) / averaged_noise(parameters, count, low))
 
 
 def conversion_snr_db(parameters):

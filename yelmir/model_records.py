@@ -21,6 +21,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 POINTS = 601
 DECADES = [10, 100, 1e3, 10e3, 100e3, 1e6, 10e6]
 COUNTS = [1, 2, 4, 8, 16, 32, 64, 128, 256]
+LOW_EDGES = [10.0, 1.0, 0.1]
 NONLINEARITY_LIMIT = 0.1
 LINE_LIMIT = 0.3
 RESULTS = ROOT / "results"
@@ -145,6 +146,11 @@ def noise(runs):
               f"specification's stretch row takes N = {model.AVERAGED_CONVERSIONS}.", ""]
     lines += rst_table(["Corner", "Core, uV", "Reset, uV", "OTA, uV", "One conversion, dB",
                         *[f"N = {count}, dB" for count in COUNTS]], dynamic)
+    lines += ["Lower edge of the 1/f integral", "------------------------------", "",
+              f"The dynamic range at N = {model.AVERAGED_CONVERSIONS} with the 1/f terms counted from each lower edge.", ""]
+    edges = [[corner, *(f"{model.dynamic_range_db(run[0], low=low):.2f}" for low in LOW_EDGES)]
+             for corner, run in runs.items() if not isinstance(run, str)]
+    lines += rst_table(["Corner", *[f"From {low:g} Hz, dB" for low in LOW_EDGES]], edges)
     lines += failed_lines(runs)
     (RESULTS / "model_noise.rst").write_text("\n".join(lines))
     return 0

@@ -10,13 +10,41 @@ from yelmir.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
-CONFIGS = ["yelmir", "yelmir_core"]
-NETLISTS = {
-    ("yelmir", "integrator_loop"): "integrator schematic",
-    ("yelmir", "model"): "model, fitted to block runs of the extracted core and integrator schematic",
-    ("yelmir_core", "loop"): "core extracted",
-}
-BOTH = "core extracted, integrator schematic"
+# in the order of the table, each taken when its configuration is in signoff/
+CONFIGS = ["yelmir", "yelmir_core", "yelmir_integrator", "yelmir_macro"]
+LOOP_CELLS = {"integrator_ota", "reset_switch", "yelmir_integrator"}
+
+
+def configs():
+    return [config for config in CONFIGS if (ROOT / "signoff" / f"{config}.toml").is_file()]
+
+
+def cells_of(config):
+    """(name, drawn) of each [[cell]] of a configuration."""
+    text = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    return [(cell["name"], "layout" in cell) for cell in text.get("cell", [])]
+
+
+def netlist_text(config, bench, cells=None):
+    """Which netlist a row ran on, from the cells that its configuration lists."""
+    cells = cells_of(config) if cells is None else cells
+    if bench == "integrator_loop":
+        cells = [cell for cell in cells if cell[0] in LOOP_CELLS]
+    names = [name for name, _ in cells]
+    if names == ["yelmir"] and cells[0][1]:
+        return "whole macro extracted"
+    parts = []
+    drawn = [name for name, layout in cells if layout]
+    if drawn:
+        parts.append(("extracted leaves " if len(drawn) > 1 else "extracted ") + ", ".join(drawn))
+    schematic = [name for name, layout in cells if not layout]
+    if schematic:
+        parts.append("schematic " + ", ".join(schematic))
+    text = ", ".join(parts)
+    # The integrator's parent is then left to the decks, so its ten Cf units are the kit's devices.
+    if bench != "integrator_loop" and "integrator_ota" in names and "yelmir_integrator" not in names:
+        text += ", Cf units as kit devices"
+    return f"model, fitted to block runs on the {text}" if bench == "model" else text
 
 
 def rows_of(config):
@@ -86,7 +114,7 @@ def table(value_paths):
     """The table's rows as lists of cells, and the binding rows that were missed."""
     entries = []
     unmet = []
-    for config, path in zip(CONFIGS, value_paths):
+    for config, path in value_paths.items():
         values = read_values(path)
         for row in rows_of(config):
             found = values.get(row["name"], [])
@@ -102,7 +130,7 @@ def table(value_paths):
                 if not row.get("stretch"):
                     unmet.append(row["name"])
             about = row.get("about", row["name"]) + ("" if config == "yelmir" else f" ({config})")
-            entries.append([about, limit_text(row), *cells, NETLISTS.get((config, bench), BOTH), status])
+            entries.append([about, limit_text(row), *cells, netlist_text(config, bench), status])
     return entries, unmet
 
 
@@ -134,7 +162,7 @@ def main(argv=None):
     parser.add_argument("--readme", type=Path, help="also replace the generated block of this README")
     arguments = parser.parse_args(argv)
     try:
-        entries, unmet = table([arguments.folder / config / "spec" / "values.csv" for config in CONFIGS])
+        entries, unmet = table({config: arguments.folder / config / "spec" / "values.csv" for config in configs()})
         if arguments.readme:
             arguments.readme.write_text(replace_block(arguments.readme.read_text(), markdown(entries)))
     except MeasureError as error:

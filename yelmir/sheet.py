@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from yelmir.measure import (
+    CHANNEL_POINTS,
     GAIN,
     INTEGRATION_TIME,
     NOISE_BAND,
@@ -34,7 +35,7 @@ COMMAND = "make datasheet"
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 TEMPERATURES = [-40, 0, 27, 85, 125]
 SPAN_ENDS = {"xm020": -0.2, "xp040": 0.4}
-PSRR_POINTS = {"1khz": (1e3, "1 kHz"), "1mhz": (1e6, "1 MHz")}
+PSRR_POINTS = {"1khz": (1e3, "1 kHz"), "100khz": (1e5, "100 kHz"), "1mhz": (1e6, "1 MHz")}
 PSRR_BAND = (1e3, 1e6)
 NOISE_PLOT_LOW = 10.0
 EN_EDGE = 2e-6
@@ -51,6 +52,10 @@ WAVEFORM = ("waveform", "waveform", "tt")
 PSRR = ("psrr", "psrr", "tt")
 SENSOR_FAULTS = ("sensor_faults", "sensor_faults", "tt")
 TEMPERATURE = "temperature"
+CHANNEL_TEMPERATURE = "channel_temperature"
+CHANNEL_TEMPERATURES = [-40, 27, 85, 125]
+CHANNEL_SUPPLY = "channel_supply"
+SUPPLIES = [1.62, 1.8, 1.98]
 
 SENSOR_CASES = [
     ("open", "sensor open (1 GOhm)"),
@@ -198,6 +203,9 @@ def every_run(runs):
     for name, bench, run in (LOOP, NOISE, STARTUP, WAVEFORM, PSRR, SENSOR_FAULTS):
         folders[name] = [run_folder(runs, name, bench, run)]
     folders[TEMPERATURE] = [run_folder(runs, TEMPERATURE, "linearity", temperature_run(t)) for t in TEMPERATURES]
+    folders[CHANNEL_TEMPERATURE] = [run_folder(runs, CHANNEL_TEMPERATURE, "channel", temperature_run(t))
+                                    for t in CHANNEL_TEMPERATURES]
+    folders[CHANNEL_SUPPLY] = [run_folder(runs, CHANNEL_SUPPLY, "channel", supply_run(vdd)) for vdd in SUPPLIES]
     for name in folders:
         run_command(runs, name)
     return folders
@@ -211,6 +219,21 @@ def linearity(folder):
 
 def temperature_run(temperature):
     return f"tt_temp_{float(temperature):.1f}"
+
+
+def supply_run(vdd):
+    return f"tt_vdd_{vdd:g}"
+
+
+def channel_levels(folder):
+    """OUT at the four channel points of one channel run, in the order of CHANNEL_POINTS."""
+    levels = read_values(Path(folder) / "run.log", CHANNEL_POINTS)
+    return [levels[name] for name in CHANNEL_POINTS]
+
+
+def span_and_middle(levels):
+    """Span at OUT from x = -0.2 to +0.4, and the level halfway between the two ends."""
+    return levels[0] - levels[-1], (levels[0] + levels[-1]) / 2
 
 
 # commands for the benches' post scripts
@@ -387,15 +410,37 @@ def temperature_figures(runs):
     return figures
 
 
-def plot_temperature(figures, out):
+def channel_temperature_figures(runs):
+    return {temperature: span_and_middle(channel_levels(run_folder(runs, CHANNEL_TEMPERATURE, "channel",
+                                                                   temperature_run(temperature))))
+            for temperature in CHANNEL_TEMPERATURES}
+
+
+def supply_sensitivity(runs):
+    """OUT's move per volt of VDD from 1.62 to 1.98 V at each channel point, tt."""
+    low, high = (channel_levels(run_folder(runs, CHANNEL_SUPPLY, "channel", supply_run(vdd))) for vdd in (SUPPLIES[0], SUPPLIES[-1]))
+    return [(b - a) / (SUPPLIES[-1] - SUPPLIES[0]) for a, b in zip(low, high)]
+
+
+def plot_temperature(figures, channel, out):
+    plt = _matplotlib().pyplot
+    plt.rcParams.update({"font.size": 8, "lines.linewidth": 1.0, "axes.grid": True, "grid.alpha": 0.3})
+    figure, axes = plt.subplots(2, 2, figsize=(PLOT_SIZE[0], PLOT_SIZE[1] * 1.2), sharex=True)
+    temperatures = list(channel)
+    axes[0, 0].plot(temperatures, [channel[t][0] * 1e3 for t in temperatures], marker="o")
+    axes[0, 0].set_ylabel("span at OUT (mV)")
+    axes[0, 0].set_title("Channel, OUT at the sample", fontsize=8)
+    axes[1, 0].plot(temperatures, [channel[t][1] for t in temperatures], marker="o", color="tab:green")
+    axes[1, 0].set_ylabel("mid-scale at OUT (V)")
     temperatures = list(figures)
-    figure, (top, bottom) = _figure(2)
-    top.plot(temperatures, [figures[t][1] for t in temperatures], marker="o")
-    top.set_ylabel("gain error (%)")
-    top.set_title("Gain error and offset of IOUT against die temperature, tt, before trim")
-    bottom.plot(temperatures, [figures[t][0] * 1e3 for t in temperatures], marker="o", color="tab:orange")
-    bottom.set_ylabel("offset of x (1e-3)")
-    bottom.set_xlabel("die temperature (C)")
+    axes[0, 1].plot(temperatures, [figures[t][1] for t in temperatures], marker="o")
+    axes[0, 1].set_ylabel("gain error of IOUT (%)")
+    axes[0, 1].set_title("Core, IOUT with reset closed", fontsize=8)
+    axes[1, 1].plot(temperatures, [figures[t][0] * 1e3 for t in temperatures], marker="o", color="tab:orange")
+    axes[1, 1].set_ylabel("offset of x (1e-3)")
+    for axis in axes[1]:
+        axis.set_xlabel("die temperature (C)")
+    figure.suptitle("Against die temperature, tt, before trim", fontsize=9)
     _save(figure, out / "temperature.png")
 
 
@@ -434,8 +479,12 @@ def results_rows(runs, measured):
                          "sensor_faults", "tt", SENSOR_FAULTS[0]))
 
     startup = run_folder(runs, *STARTUP)
-    idle = read_values(startup / "run.log", ["en_low_supply_ua"])["en_low_supply_ua"]
-    rows.append(_row("Supply current with EN low", f"{idle:.1f} uA", "startup", "tt, x = +0.4", STARTUP[0]))
+    levels = read_values(startup / "run.log", ["en_low_supply_ua", "inrush_peak_ma", "inrush_charge_pc"])
+    rows.append(_row("Supply current with EN low", f"{levels['en_low_supply_ua']:.1f} uA", "startup", "tt, x = +0.4", STARTUP[0]))
+    rows.append(_row("Supply inrush when EN rises with RST high, peak", f"{levels['inrush_peak_ma']:.2f} mA",
+                     "startup", "tt, x = +0.4", STARTUP[0]))
+    rows.append(_row("Supply inrush when EN rises, charge above the EN-low current in 20 ns",
+                     f"{levels['inrush_charge_pc']:.1f} pC", "startup", "tt, x = +0.4", STARTUP[0]))
     rows.append(_row("Settling of IOUT to 0.1 % of span after EN rises", f"{measured['settle'] * 1e6:.2f} us",
                      "startup", "tt, x = +0.4", STARTUP[0]))
 
@@ -444,6 +493,15 @@ def results_rows(runs, measured):
         rows.append(_row("Gain error of IOUT, before trim", f"{gain_error:+.3f} %", "linearity", corner, TEMPERATURE))
         rows.append(_row("Offset referred to x, before trim", f"{offset:+.6f}", "linearity", corner, TEMPERATURE))
         rows.append(_row("End-point nonlinearity of IOUT", f"{nonlinearity:.4f} %", "linearity", corner, TEMPERATURE))
+
+    for temperature, (span, middle) in measured["channel_temperature"].items():
+        corner = f"tt, {temperature} C"
+        rows.append(_row("Span at OUT, x = -0.2 to +0.4", f"{span * 1e3:.1f} mV", "channel", corner, CHANNEL_TEMPERATURE))
+        rows.append(_row("Mid-scale at OUT, halfway between the span ends", f"{middle:.4f} V", "channel", corner,
+                         CHANNEL_TEMPERATURE))
+    for name, value in zip(CHANNEL_POINTS, measured["supply"]):
+        rows.append(_row(f"OUT's move with VDD, 1.62 to 1.98 V, {name}", f"{value * 1e3:+.2f} mV/V", "channel", "tt",
+                         CHANNEL_SUPPLY))
 
     for corner, value in measured["transfer"].items():
         rows.append(_row("End-point nonlinearity of IOUT", f"{value:.4f} %", "linearity", corner, TRANSFER))
@@ -506,7 +564,9 @@ def plots(runs, out, results=RESULTS):
     measured["settle"] = plot_startup(runs, out)
     plot_waveform(runs, out)
     plot_psrr(runs, out)
-    plot_temperature(measured["temperature"], out)
+    measured["channel_temperature"] = channel_temperature_figures(runs)
+    measured["supply"] = supply_sensitivity(runs)
+    plot_temperature(measured["temperature"], measured["channel_temperature"], out)
     write_results(runs, measured, results)
     print(f"sheet: plots written to {out}, figures to {results}")
 
