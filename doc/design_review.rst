@@ -121,9 +121,9 @@ covered as follows.
      - moderate
      - The larger Gm cuts the part that depends on x, but the OTA now also drives the ramp of
        its 30 pF load. OUT ends 10.0 mV above the ideal at tt and 11.8 mV at 125 C, of which
-       3.6 mV does not depend on x (Integrator section of the design notes). The model will
-       carry the rest
-     - the model agreement row, once the model is built
+       3.6 mV does not depend on x (Integrator section of the design notes). The model
+       carries the rest
+     - the model agreement row
    * - The Mref/10 cascode had 7 to 14 mV of saturation margin at ff_hot
      - moderate
      - Units of 50/17.6 at the same gate area, 352/2 cascodes, and a gate line of its own
@@ -138,7 +138,7 @@ covered as follows.
    * - IOUT swings by +26 and -53 uA for about 1 us after EN rises, so an EN edge during an
        integration clips OUT for that period
      - minor
-     - EN changes only while RST is high, which the datasheet will state
+     - EN changes only while RST is high, as the datasheet's timing table states
      - ``startup``
    * - The arms are cut by series NMOS switches at SENSE and REF instead of at the cascode
        gates, a departure from the plan
