@@ -140,8 +140,8 @@ def noise(runs):
                         f"{model.conversion_snr_db(parameters):.2f}", *ranges])
     lines += ["Noise at OUT and dynamic range", "------------------------------", "",
               "The first four columns are one conversion with the core's part counted to 250 kHz, where",
-              "the output_noise row counts it to 30 MHz. The dynamic",
-              "range is the span over the rms noise of the mean of N consecutive conversions, with the",
+              "the output_noise row counts it to 30 MHz. The dynamic range is the span over the rms noise",
+              "of the mean of N consecutive conversions, with the",
               f"1/f terms counted from {model.LOWEST_FREQUENCY:g} Hz and white noise over its whole band. The",
               f"specification's stretch row takes N = {model.AVERAGED_CONVERSIONS}.", ""]
     lines += rst_table(["Corner", "Core, uV", "Reset, uV", "OTA, uV", "One conversion, dB",

@@ -107,7 +107,7 @@ Runs too long for CI are recorded in `results/`, each with the command that wrot
   spectrum from 10 Hz to 10 MHz with the dynamic range against the number of averaged
   conversions (`results/model_noise.rst`), a two-point calibration of the four outputs
   (`results/model_calibration.rst`) and the fitted parameters (`results/model_parameters.rst`).
-  Every corner keeps IOUT within 0.031 % and OUT within 0.021 % of span of their lines on all
+  Every corner keeps IOUT within 0.031 % and OUT within 0.023 % of span of their lines on all
   601 points.
 
 `make margins` writes the least saturation margin of every signal-path transistor at every
