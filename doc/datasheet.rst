@@ -37,13 +37,16 @@ How it works
 
 The block has two cells. ``yelmir_core`` holds the bias, both arms, the amplifier, the two
 copies and the subtraction mirror, and is drawn. ``yelmir_integrator`` holds the
-folded-cascode OTA, its 30 pF output load, the 15 pF MIM integration capacitor and the NMOS
-reset switch, and is a schematic. The amplifier senses both arm nodes through Kelvin pins that
+folded-cascode OTA, the 15 pF MIM integration capacitor and the NMOS reset switch, and is a
+schematic. Inside the OTA a 30 pF MIM capacitor from its output to VSS sets the bandwidth. It
+belongs to the integrator and is always there, so it is not a load that the user connects and
+it takes nothing from the 2 pF that OUT may drive. The amplifier senses both arm nodes through Kelvin pins that
 carry no current, so lead and trace drops in the force paths stay out of the balance.
 
 While RST is high the reset switch joins SUM to OUT and the OTA holds both near VCM. When RST
 falls, IOUT flows onto the integration capacitor and OUT falls by about IOUT times 2 us over
-15 pF, from 1.17 V at x = -0.2 to 0.38 V at x = +0.4 at the typical corner. OUT is sampled at
+15 pF, from 1.17 V at x = -0.2 to 0.38 V at x = +0.4 at the typical corner (the channel row at
+tt in the results table's run). OUT is sampled at
 the end of the low half of RST.
 
 .. figure:: layout.png
@@ -141,6 +144,51 @@ Operating conditions
    * - OUT load
      - up to 2 pF
 
+Absolute maximum ratings
+------------------------
+
+Every transistor in the block is one of the kit's 1.8 V devices (nfet_01v8, nfet_01v8_lvt,
+pfet_01v8 and pfet_01v8_lvt), and the capacitors are MiM capacitors. The kit states the
+voltages over which its models hold and gives no separate stress ratings, so those voltages
+are the limits below (SkyWater SKY130 PDK documentation, Device Details, sections "1.8V NMOS
+FET", "1.8V low-VT NMOS FET", "1.8V PMOS FET", "1.8V low-VT PMOS FET" and "MiM Capacitor",
+each under "Operating Voltages where SPICE models are valid"). Beyond them nothing is
+characterized, and the block must not be operated there even briefly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Max
+     - Taken from
+   * - VDD to VSS
+     - 0 V
+     - 1.95 V
+     - VDS and VGS of the 1.8 V FETs, 0 to 1.95 V
+   * - Any other pin
+     - VSS - 0.3 V
+     - VDD + 0.1 V
+     - body bias of the 1.8 V FETs, VBS to +0.3 V (NMOS) and -0.1 V (PMOS)
+   * - Voltage across a MIM capacitor
+     - 
+     - 5.0 V
+     - MiM capacitor, not reached by any pin within the rows above
+
+The block has no ESD protection of its own. Every pin that reaches a pad needs the pad's own
+clamps.
+
+Electrical characteristics
+--------------------------
+
+Unless a row says otherwise, every figure is at x = -0.2 to +0.4 with the sensor and the
+reference resistor of the operating conditions, 100 uA out of IREF, VCM = 0.9 V, RST at
+250 kHz and 2 pF on OUT. The corners are those of the results table: tt (1.8 V, 27 C), ss_hot
+and ff_hot (1.62 V, 125 C, passives high), ss_cold (1.62 V, -40 C, passives low) and ff_cold
+(1.98 V, -40 C, passives low).
+
+.. include:: characteristics.rst
+
 Timing of RST and EN
 --------------------
 
@@ -173,7 +221,7 @@ input diode keeps drawing current from the chip's reference.
 Transfer
 --------
 
-At the end of an integration OUT is, to within 0.021 % of span at every corner (the model row
+At the end of an integration OUT is, to within 0.034 % of span at every corner (the model row
 below),
 
 ::
@@ -183,14 +231,17 @@ below),
 
 with Vreset the OTA's level with reset closed, Vopen the step of the switch's charge when reset
 opens, T = 1.9985 us, Cf the integration capacitance, Csum SUM's own capacitance, and dVsum how
-far SUM moves between the reset and the sample, about 1.05 mV per uA at the typical corner.
-``results/model_parameters.rst`` lists every parameter at the five corners, as the model bench
-fitted them in a ``make model-records`` run. At the typical corner G is 10.012 uA, I0 is
--1.6 nA, Cf is 15.00 pF and Vopen is 3.65 mV, so the span at OUT is 791.6 mV. Cf follows the
-MIM corner, and the span runs from 703 mV (capacitors high) to 903 mV (capacitors low). A system
-that calibrates gain and offset at the two ends of the span reads x back at 0 and +0.2 to within
-0.03 % of the span of x at every corner (``results/model_calibration.rst``, on the model and on
-the transistors).
+far SUM moves between the reset and the sample, about 1.03 mV per uA at the typical corner.
+The model bench fits the core's terms on the core alone with reset closed, and the
+integrator's on the integrator alone, driven by an ideal current into SUM with integrations of
+1 and 3 us. The channel's 2 us integration is then a prediction, so the model row checks the
+model's form and not only its fit. ``results/model_parameters.rst`` lists every parameter at
+the five corners, as the model bench fitted them in a ``make model-records`` run. At the
+typical corner G is 10.012 uA, I0 is -1.6 nA, Cf is 15.00 pF and Vopen is 3.66 mV, so the span
+at OUT is 791.7 mV. Cf follows the MIM corner, and the span runs from 703 mV (capacitors high)
+to 903 mV (capacitors low). A system that calibrates gain and offset at the two ends of the
+span reads x back at 0 and +0.2 to within 0.03 % of the span of x at every corner
+(``results/model_calibration.rst``, on the model and on the transistors).
 
 Results
 -------
@@ -236,19 +287,19 @@ integrator's schematic. The corner of each is named in its caption.
 
    Supply rejection referred to x, from 1 kHz to 1 MHz, tt (psrr bench).
 
-.. figure:: plots/temperature.png
-
-   Gain error and offset against die temperature from -40 to 125 C, tt (linearity bench).
-
 Noise and dynamic range
 -----------------------
 
 ngspice has no periodic noise analysis, so the noise at OUT is an estimate from ``.noise`` in
-three parts: the core's current noise weighted by the integration's sinc from 10 Hz to 250 kHz
-and referred to OUT, the integrator's own noise while the integration runs, and the noise held
-on OUT when reset opens. In the ``output_noise`` row at ss_hot and x = +0.4 they are 141, 29 and
-30 uV against a span of 704 mV, 73.6 dB. The model gives 141.5, 28.7 and 30.6 uV there, 73.57 dB
-(``results/model_noise.rst``).
+three parts: the core's current noise weighted by the integration's sinc and referred to OUT,
+the integrator's own noise while the integration runs, and the noise held on OUT when reset
+opens. OUT is sampled, so noise above the 250 kHz clock folds into the sample, and the
+``output_noise`` row counts the core's part from 10 Hz to 30 MHz, past the equipotential loop's
+peak near 0.63 MHz. At ss_hot and x = +0.4 the three parts are 159, 29 and 30 uV against a
+span of 704 mV, 72.63 dB (``signoff run signoff/yelmir.toml``, the results table's run). The
+specification's own noise row keeps its band of 10 Hz to 250 kHz, where the core alone gives
+73.97 dB. The model counts the core over that band too, and gives 141.5, 28.7 and 30.6 uV
+there, 73.57 dB (``results/model_noise.rst``).
 
 We define the dynamic range as the span at OUT over the rms noise of the mean of N = 16
 consecutive conversions, 64 us of data at 15.6 kS/s, counting the 1/f terms from 10 Hz and the
@@ -256,18 +307,109 @@ white terms over their whole band. White noise falls by 3 dB with each doubling 
 1/f noise of the core's current, with a corner near 1 kHz, does not fall once the averaging's
 band reaches that corner. At the typical corner a doubling of N gains 2.8 dB from N = 1, 2.1 dB
 from N = 8 and only 1.1 dB from N = 64, so the doubling to N = 16 is the last that still gains
-2 dB.
-The model gives 83.2 dB at ss_hot and ff_hot and up to 84.2 dB at the cold corners, above the
-stretch row's 80 dB. A single conversion counted over the whole band gives 72.6 dB at ss_hot.
-Every figure in this section comes from the ``make model-records`` run in
-``results/model_noise.rst``, except the ``output_noise`` row's, which comes from the CI run of
-the results table.
+2 dB. The model gives 83.16 dB at ss_hot and ff_hot and up to 84.19 dB at the cold corners,
+above the stretch row's 80 dB.
+
+The 1/f integral starts at 10 Hz, the lower edge of the specification's noise band. Noise
+slower than that moves many consecutive readings together, so we count it as drift, which the
+system's calibration against the reference resistor and a known point takes out along with the
+offset. A system that calibrates less often sees more of it. With the 1/f terms counted from
+1 Hz the dynamic range at N = 16 falls to 82.29 to 82.82 dB over the corners, and from 0.1 Hz
+to 81.17 to 81.33 dB. Every dynamic range figure in this section comes from the
+``make model-records`` run in ``results/model_noise.rst``.
+
+Application information
+-----------------------
+
+Sensor and reference resistor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sensor goes from SENSE to VSS and the reference resistor from REF to VSS, both 2.5 kOhm
+nominal. Each has a Kelvin lead of its own. SENSE_K joins SENSE at the sensor's terminal and
+REF_K joins REF at the reference resistor's terminal, so the drop in the force lead carries no
+error into the balance. The sense pins carry no current. Both resistors return to VSS at one
+point near the block, since a drop in a shared return is not sensed by the Kelvin leads. The
+benches hold 50 pF on each force and sense pin and 0.5 Ohm in each Kelvin lead, and the
+equipotential loop keeps its phase margin with that load (the phase margin row). The
+reference resistor sets the gain, so its tolerance and drift go straight into the reading.
+
+Supply and decoupling
+~~~~~~~~~~~~~~~~~~~~~
+
+VDD must be quiet, because the block rejects supply ripple poorly. Mref's gate is held
+against VSS by the amplifier's NMOS output stage while Mref's source is VDD, so ripple reaches
+Mref's gate-source voltage and only the equipotential loop's gain removes it. Referred to x,
+one volt of ripple moves IOUT by PSRR_TT_1K at 1 kHz, PSRR_TT_100K at 100 kHz and PSRR_TT_1M
+at 1 MHz at tt, and by up to PSRR_MAX_1M at 1 MHz over the corners (the supply rejection rows
+of the electrical characteristics). Worked by hand from those figures, the ripple must stay
+under about RIPPLE_1K at 1 kHz and RIPPLE_100K at 100 kHz to keep one conversion within its
+own noise (about 0.00013 in x at tt), so VDD should come from a quiet regulator of its own.
+Ripple at 500 kHz and its multiples is removed by the 2 us integration, but ripple locked to
+the 250 kHz clock stays in OUT.
+
+When EN rises the block draws an inrush from VDD of 5.8 mA peak at tt, about 4 ns wide, and
+27 pC above the EN-low current in the first 20 ns (startup bench at tt, x = +0.4,
+``make datasheet``). The peak reaches 7.7 mA at ff_cold (the inrush row of the electrical
+characteristics). The VDD decoupling next to the block must supply it. A 1 nF capacitor, for
+example, droops by about 27 mV (worked by hand). VCM sets OUT's level while reset
+is closed and its noise reaches OUT there, so VCM needs a decoupling capacitor at the pin or a
+source well under 1 kOhm. The benches drive it through 1 kOhm, which adds about 18 uV at OUT at
+ss_hot and is not counted in the noise rows.
+
+Sampling OUT
+~~~~~~~~~~~~
+
+OUT is valid at the end of the low half of RST. The benches read it 2 ns before RST starts to
+rise, 1.9985 us after the middle of its falling edge, with 2 pF on OUT throughout. A sampling
+ADC can track OUT during the integration and must open its sampling switch just before RST
+rises, with its input capacitance and the wiring within 2 pF. At x = +0.4 OUT still falls by
+about 0.27 V/us at the sample (4 uA on 15 pF, worked by hand), so the sampling instant must be
+fixed against RST's rising edge. A shift in it is a gain error, and its jitter adds about
+0.27 mV rms per ns rms.
+
+The ADC must accept 0.27 to 1.23 V, the integrator's output range. At the typical corner OUT
+ends at 0.376 V for x = +0.4 and 1.168 V for x = -0.2 (channel row at tt). At 125 C and 1.62 V
+with the low MIM corner it reaches 0.306 to 1.202 V (``channel_hot_cap_low`` row), outside the
+0.37 to 1.17 V that the typical corner suggests, so the ADC's range must be set by the wider
+window.
+
+OUT's level moves with VDD through the charge that the reset switch injects when it opens. From
+1.62 to 1.98 V at tt it moves by +4.4 mV/V at x = -0.2 to +8.4 mV/V at x = +0.4
+(``channel`` bench, ``make datasheet``), which a system that calibrates at one supply sees as an
+offset and gain change.
+
+Enable and start-up
+~~~~~~~~~~~~~~~~~~~
+
+EN may change only while RST is high. After EN rises, IOUT settles to 0.1 % of span within
+14.1 us at the worst corner (the start-up row of the electrical characteristics), so the
+system discards every conversion whose integration starts less than 20 us after the edge.
+IOUT swings for about 1 us after the edge, so an EN edge during an integration would clip OUT.
+
+Temperature
+~~~~~~~~~~~
+
+The core's gain and offset hardly move with die temperature, but the channel's span at OUT
+follows the integrator, through the charge that SUM's step takes from the integral, and its
+mid-scale level follows the reset level and the switch's charge. A system that calibrates once sees both. At tt the span falls
+from 792.7 mV at -40 C to 789.5 mV at 125 C, 0.4 %, and the mid-scale level rises from
+0.7716 to 0.7725 V (``channel`` bench at -40, 27, 85 and 125 C, ``make datasheet``), while the
+core's gain error stays within +0.148 to +0.154 % and its offset within -0.00029 to -0.00002
+(``linearity`` bench at five temperatures). The span's drift is about 25 ppm/K, so a transmitter
+that needs better than that over temperature calibrates the channel, not the core alone.
+
+.. figure:: plots/temperature.png
+
+   Span and mid-scale level at OUT (left) beside the core's gain error and offset (right),
+   against die temperature at tt (channel and linearity benches, ``make datasheet``).
 
 Special cases
 -------------
 
 These come from the runs of ``make datasheet`` at the typical corner, each listed with its
-bench in ``results/datasheet_runs.rst``.
+bench and command in ``results/datasheet_runs.rst``. The sensor cases and the sweep beyond the
+span are the ``sensor_faults`` bench, the EN-low current is the ``startup`` bench, and the
+ripple is the ``psrr`` bench.
 
 .. list-table::
    :header-rows: 1
@@ -282,23 +424,16 @@ bench in ``results/datasheet_runs.rst``.
        supply carries 0.56 mA
    * - x beyond the span
      - IOUT stays within 1 % of span of its line from x = -0.9, the sweep's end, to +1.69, and
-       clips at 35 uA above about x = +2.2. OUT covers 0.27 to 1.23 V, which at the typical
-       corner is x from -0.25 to +0.48 on the model. Beyond that OUT clips, at 1.56 V for
-       x = -0.5 and at the low rail for x = +1.0, and it starts again from VCM at the next reset
+       clips at 35 uA above about x = +2.2 (``sensor_faults`` sweep). OUT covers 0.27 to
+       1.23 V, which at the typical corner is x from -0.25 to +0.48, worked out from the
+       model's tt parameters in ``results/model_parameters.rst``. Beyond that OUT clips, at
+       1.56 V for x = -0.5 and at the low rail for x = +1.0, and it starts again from VCM at
+       the next reset
    * - EN low
      - The supply carries 120 uA, the input diode's 100 uA and its bias
    * - Supply ripple
      - Referred to x, a volt of ripple on VDD moves the output current by 0.024 at 1 kHz
        (-32 dB), and the figure rises by 20 dB a decade to 6.5 to 9.5 per volt near 1 MHz
-
-The supply rejection is the block's weak point. The amplifier's output, the gate of Mref, is
-held against VSS, while Mref's source is VDD, so a ripple on VDD reaches Mref's gate-source
-voltage in full and only the equipotential loop's gain takes it out again. That gain falls by
-20 dB a decade, so 1 mV of ripple at 100 kHz moves one conversion by about 0.002 in x, 0.4 % of
-span. To stay below the noise of one conversion, about 0.00013 in x, the ripple must stay
-under about 60 uV at 100 kHz or 5 mV at 1 kHz, so VDD should come from a quiet regulator of its
-own. A
-ripple at 500 kHz or its multiples is removed by the 2 us integration.
 
 What was not run
 ----------------
@@ -309,12 +444,15 @@ What was not run
   ``make wires`` at three corners for the linearity figures alone.
 - Mismatch runs only at the typical corner, 30 samples in CI and 200 in ``make mismatch``.
 - The noise figures are ``.noise`` estimates, since ngspice's devices are silent in transient.
-- The supply rejection, the special cases and the temperature sweep were run at the typical
-  process only.
+- The special cases and the temperature sweeps were run at the typical process only. The
+  supply rejection was run at the five corners for the electrical characteristics, and its
+  curve at tt.
+- Absolute maximum ratings are the kit's model ranges. No stress or overvoltage case was
+  simulated.
+- OUT was simulated with a constant 2 pF load. A sampling capacitor switched onto OUT was not.
 - A second core summed at SUM is not built.
 
 Pending
 -------
 
-``signoff/pending`` lists every item that CI does not yet meet. It holds no row at this
-release.
+``signoff/pending`` lists every item that CI does not yet meet, each with its reason.

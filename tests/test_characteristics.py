@@ -27,7 +27,7 @@ def test_figures_take_meas_lines_and_post_lines(tmp_path):
 
 
 def test_runs_leave_out_samples_and_the_hot_low_mim_runs(tmp_path):
-    for run in ("tt", "tt_sample_1", "ss_cold", "ss_cold_temp_125.0_vdd_1.62"):
+    for run in ("tt", "tt_sample_1", "ss_cold", "ss_cold_temp_125_vdd_1.62"):
         write_run(tmp_path, "channel", run, "out_xp040 = 0.4\n")
     assert [corner for corner, _ in characteristics.runs_of(tmp_path, "channel")] == ["ss_cold", "tt"]
     assert [corner for corner, _ in characteristics.runs_of(tmp_path, "channel", hot_low_mim=True)] == ["ss_cold"]

@@ -14,7 +14,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 FIGURE = re.compile(rf"(?m)^\s*(\w+)\s*=\s*({NUMBER})\s*(?:at=.*)?$")
 SIGNOFF = "signoff"
 SHEET = "characteristics"
-HOT_LOW_MIM = "temp_125.0_vdd_1.62"
+HOT_LOW_MIM = re.compile(r"_temp_125(\.0)?_vdd_1\.62")
 
 
 def figures(folder):
@@ -47,7 +47,7 @@ def runs_of(spec, bench, hot_low_mim=False):
     runs = []
     for run in sorted(folder.iterdir()):
         corner = corner_of(run.name)
-        if corner is None or "sample" in run.name or (HOT_LOW_MIM in run.name) != hot_low_mim:
+        if corner is None or "sample" in run.name or bool(HOT_LOW_MIM.search(run.name)) != hot_low_mim:
             continue
         runs.append((corner, figures(run)))
     if not runs:

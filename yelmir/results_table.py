@@ -6,6 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from yelmir import model
 from yelmir.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +14,8 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 # in the order of the table, each taken when its configuration is in signoff/
 CONFIGS = ["yelmir", "yelmir_core", "yelmir_integrator", "yelmir_macro"]
 LOOP_CELLS = {"integrator_ota", "reset_switch", "yelmir_integrator"}
+# what a locked row's own words leave out
+NOTES = {"dynamic_range": f"mean of N = {model.AVERAGED_CONVERSIONS} conversions, 1/f terms from {model.LOWEST_FREQUENCY:g} Hz"}
 
 
 def configs():
@@ -130,6 +133,8 @@ def table(value_paths):
                 if not row.get("stretch"):
                     unmet.append(row["name"])
             about = row.get("about", row["name"]) + ("" if config == "yelmir" else f" ({config})")
+            if row["name"] in NOTES:
+                about += f" ({NOTES[row['name']]})"
             entries.append([about, limit_text(row), *cells, netlist_text(config, bench), status])
     return entries, unmet
 
