@@ -336,6 +336,11 @@ Noise input source without an AC value
    ``.noise`` stopped with "ac input not found", since the Iref source had only a DC value.
    The fixture now gives it ``ac 0``, which leaves the loop and AC benches unchanged.
 
+Core noise sweep short of its band
+   The output_noise bench's core sweep first ended at 30 MHz with 20 points a decade from 5 Hz,
+   so its last point fell at 28.1 MHz and the post script refused the run as short of the
+   30 MHz band. The sweep now ends at 50 MHz, which lands on a point.
+
 Transmission gates read as inverters
    The margins script first took any PMOS and NMOS with a common gate on EN and a common drain
    for an inverter. A pass switch with its pull-up matched that, so VCPC and VCN counted as
