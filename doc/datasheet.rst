@@ -339,11 +339,12 @@ Supply and decoupling
 VDD must be quiet, because the block rejects supply ripple poorly. Mref's gate is held
 against VSS by the amplifier's NMOS output stage while Mref's source is VDD, so ripple reaches
 Mref's gate-source voltage and only the equipotential loop's gain removes it. Referred to x,
-one volt of ripple moves IOUT by PSRR_TT_1K at 1 kHz, PSRR_TT_100K at 100 kHz and PSRR_TT_1M
-at 1 MHz at tt, and by up to PSRR_MAX_1M at 1 MHz over the corners (the supply rejection rows
-of the electrical characteristics). Worked by hand from those figures, the ripple must stay
-under about RIPPLE_1K at 1 kHz and RIPPLE_100K at 100 kHz to keep one conversion within its
-own noise (about 0.00013 in x at tt), so VDD should come from a quiet regulator of its own.
+one volt of ripple moves IOUT by 0.024 at 1 kHz, 2.3 at 100 kHz and 9.5 at 1 MHz at tt, and by
+up to 0.034, 2.7 and 12 over the corners (the supply rejection rows of the electrical
+characteristics). Worked by hand from those figures, the ripple must stay under about 5 mV at
+1 kHz and 60 uV at 100 kHz at tt, and under 4 mV and 50 uV at the worst corner, to keep one
+conversion within its own noise (about 0.00013 in x at tt), so VDD should come from a quiet
+regulator of its own.
 Ripple at 500 kHz and its multiples is removed by the 2 us integration, but ripple locked to
 the 250 kHz clock stays in OUT.
 

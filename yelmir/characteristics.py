@@ -96,18 +96,19 @@ ROWS = [
      "{:.3f}", max),
     ("Supply current with EN low", "100 uA out of IREF", SIGNOFF, "startup", lambda f: f["en_low_supply_ua"], "uA",
      "{:.1f}", max),
-    ("Start-up", "IOUT within 0.1 % of span after EN rises, x = -0.2 and +0.4", SIGNOFF, "startup",
+    ("Start-up", "IOUT within 0.1 % of span after EN rises, the later of x = -0.2 and +0.4", SIGNOFF, "startup",
      lambda f: f["settle_us"], "us", "{:.2f}", max),
-    ("Inrush peak when EN rises", "RST high, x = -0.2 and +0.4", SIGNOFF, "startup", lambda f: f["inrush_peak_ma"],
+    ("Inrush peak when EN rises", "RST high, the larger of x = -0.2 and +0.4", SIGNOFF, "startup",
+     lambda f: f["inrush_peak_ma"],
      "mA", "{:.2f}", max),
     ("IREF pin voltage", "100 uA out of the pin, x = +0.4", SIGNOFF, "linearity", lambda f: f["iref_pin_v"], "V",
      "{:.3f}", min),
     ("Supply rejection referred to x, 1 kHz", "reset closed, worse span end", SHEET, "psrr",
-     lambda f: f["psrr_x_per_v_1khz"], "1/V", "{:.3g}", max),
+     lambda f: f["psrr_x_per_v_1khz"], "1/V", "{:#.3g}", max),
     ("Supply rejection referred to x, 100 kHz", "as above", SHEET, "psrr", lambda f: f["psrr_x_per_v_100khz"], "1/V",
-     "{:.3g}", max),
+     "{:#.3g}", max),
     ("Supply rejection referred to x, 1 MHz", "as above", SHEET, "psrr", lambda f: f["psrr_x_per_v_1mhz"], "1/V",
-     "{:.3g}", max),
+     "{:#.3g}", max),
 ]
 
 
@@ -151,10 +152,13 @@ def rows(signoff_spec, sheet_spec):
     values = read_values(Path(signoff_spec) / "values.csv")
     for name, parameter, unit, style in (("offset", "Offset referred to x, mismatch", "", "{:+.5f}"),
                                          ("gain_error", "Gain error of IOUT, mismatch", "%", "{:+.3f}")):
-        found = [value for _, value in values.get(name, [])]
-        if len(found) != 2:
+        entries = values.get(name, [])
+        if len(entries) != 2:
             raise MeasureError(f"values.csv holds no mean and 3 sigma bounds for {name}")
-        table.append([parameter, "tt, mean minus and plus 3 sigma of the mismatch samples", style.format(min(found)),
+        found = [value for _, value in entries]
+        count = re.search(r"of (\d+) samples", entries[0][0])
+        samples = f"the {count.group(1)} mismatch samples" if count else "the mismatch samples"
+        table.append([parameter, f"tt, mean minus and plus 3 sigma of {samples}", style.format(min(found)),
                       "", style.format(max(found)), unit, SIGNOFF])
     return table
 
