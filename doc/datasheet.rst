@@ -248,10 +248,14 @@ Results
 
 .. include:: results.rst
 
-The two planted circuit faults and the layout fault are caught in the same runs. A Miller
-capacitor wired past its nulling resistor fails the phase margin row, a Mref/10 copy drawn
-1 um short fails the gain error row, and a Miller capacitor drawn with its plates exchanged
-fails LVS.
+The Netlist column gives what each row ran on. A drawn cell is Magic's extraction of its
+layout with capacitance only, and any other cell is its schematic.
+
+Each configuration's planted faults are caught by its own ``signoff run``. In the run above a
+Miller capacitor wired past its nulling resistor fails the phase margin row (20.1 deg at
+ss_cold), and a Mref/10 copy drawn 1 um short fails the gain error row (6.4 % at 3 sigma). A
+Miller capacitor drawn with its plates exchanged fails LVS in a ``signoff run`` of
+``signoff/yelmir_core.toml``, which the run above did not include.
 
 Main curves
 -----------
