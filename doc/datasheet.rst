@@ -40,14 +40,14 @@ copies and the subtraction mirror, and is drawn. ``yelmir_integrator`` holds the
 folded-cascode OTA, the 15 pF MIM integration capacitor and the NMOS reset switch, and is a
 schematic. Inside the OTA a 30 pF MIM capacitor from its output to VSS sets the bandwidth. It
 belongs to the integrator and is always there, so it is not a load that the user connects and
-it takes nothing from the 2 pF that OUT may drive. The amplifier senses both arm nodes through Kelvin pins that
-carry no current, so lead and trace drops in the force paths stay out of the balance.
+it takes nothing from the 2 pF that OUT may drive. The amplifier senses both arm nodes through
+Kelvin pins that carry no current, so lead and trace drops in the force paths stay out of the
+balance.
 
 While RST is high the reset switch joins SUM to OUT and the OTA holds both near VCM. When RST
 falls, IOUT flows onto the integration capacitor and OUT falls by about IOUT times 2 us over
 15 pF, from 1.17 V at x = -0.2 to 0.38 V at x = +0.4 at the typical corner (the channel row at
-tt in the results table's run). OUT is sampled at
-the end of the low half of RST.
+tt in the results table's run). OUT is sampled at the end of the low half of RST.
 
 .. figure:: layout.png
    :width: 50 %
@@ -148,9 +148,9 @@ Absolute maximum ratings
 ------------------------
 
 Every transistor in the block is one of the kit's 1.8 V devices (nfet_01v8, nfet_01v8_lvt,
-pfet_01v8 and pfet_01v8_lvt), and the capacitors are MiM capacitors. The kit states the
-voltages over which its models hold and gives no separate stress ratings, so those voltages
-are the limits below (SkyWater SKY130 PDK documentation, Device Details, sections "1.8V NMOS
+pfet_01v8 and pfet_01v8_lvt), and the capacitors are MiM capacitors. The kit's documentation
+states the voltages over which its models hold and gives no separate stress ratings, so those
+voltages are the limits below (SkyWater SKY130 PDK documentation, Device Details, sections "1.8V NMOS
 FET", "1.8V low-VT NMOS FET", "1.8V PMOS FET", "1.8V low-VT PMOS FET" and "MiM Capacitor",
 each under "Operating Voltages where SPICE models are valid"). Beyond them nothing is
 characterized, and the block must not be operated there even briefly.
@@ -379,7 +379,7 @@ with the low MIM corner it reaches 0.306 to 1.202 V (``channel_hot_cap_low`` row
 window.
 
 OUT's level moves with VDD through the charge that the reset switch injects when it opens. From
-1.62 to 1.98 V at tt it moves by +4.4 mV/V at x = -0.2 to +8.4 mV/V at x = +0.4
+1.62 to 1.98 V at tt it moves by +4.3 mV/V at x = -0.2 to +8.5 mV/V at x = +0.4
 (``channel`` bench, ``make datasheet``), which a system that calibrates at one supply sees as an
 offset and gain change.
 
@@ -397,7 +397,7 @@ Temperature
 The core's gain and offset hardly move with die temperature, but the channel's span at OUT
 follows the integrator, through the charge that SUM's step takes from the integral, and its
 mid-scale level follows the reset level and the switch's charge. A system that calibrates once sees both. At tt the span falls
-from 792.7 mV at -40 C to 789.5 mV at 125 C, 0.4 %, and the mid-scale level rises from
+from 792.6 mV at -40 C to 789.4 mV at 125 C, 0.4 %, and the mid-scale level rises from
 0.7716 to 0.7725 V (``channel`` bench at -40, 27, 85 and 125 C, ``make datasheet``), while the
 core's gain error stays within +0.148 to +0.154 % and its offset within -0.00029 to -0.00002
 (``linearity`` bench at five temperatures). The span's drift is about 25 ppm/K, so a transmitter
