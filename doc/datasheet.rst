@@ -340,26 +340,25 @@ reference resistor sets the gain, so its tolerance and drift go straight into th
 Supply and decoupling
 ~~~~~~~~~~~~~~~~~~~~~
 
-VDD must be quiet, because the block rejects supply ripple poorly. Mref's gate is held
-against VSS by the amplifier's NMOS output stage while Mref's source is VDD, so ripple reaches
-Mref's gate-source voltage and only the equipotential loop's gain removes it. Referred to x,
-one volt of ripple moves IOUT by 0.024 at 1 kHz, 2.3 at 100 kHz and 9.5 at 1 MHz at tt, and by
-up to 0.034, 2.7 and 12 over the corners (the supply rejection rows of the electrical
+VDD must be quiet, because the block rejects supply ripple poorly. Mref's gate is held against
+VSS by the amplifier's NMOS output stage while Mref's source is VDD, so ripple reaches Mref's
+gate-source voltage and only the equipotential loop's gain removes it. Referred to x, one volt
+of ripple moves IOUT by 0.024 at 1 kHz, 2.3 at 100 kHz and 9.5 at 1 MHz at tt, and by up to
+0.034, 2.7 and 12 over the corners (the supply rejection rows of the electrical
 characteristics). Worked by hand from those figures, the ripple must stay under about 5 mV at
 1 kHz and 60 uV at 100 kHz at tt, and under 4 mV and 50 uV at the worst corner, to keep one
 conversion within its own noise (about 0.00013 in x at tt), so VDD should come from a quiet
-regulator of its own.
-Ripple at 500 kHz and its multiples is removed by the 2 us integration, but ripple locked to
-the 250 kHz clock stays in OUT.
+regulator of its own. Ripple at 500 kHz and its multiples is removed by the 2 us integration,
+but ripple locked to the 250 kHz clock stays in OUT.
 
 When EN rises the block draws an inrush from VDD of 5.8 mA peak at tt, about 4 ns wide, and
 27 pC above the EN-low current in the first 20 ns (startup bench at tt, x = +0.4,
 ``make datasheet``). The peak reaches 7.7 mA at ff_cold (the inrush row of the electrical
 characteristics). The VDD decoupling next to the block must supply it. A 1 nF capacitor, for
-example, droops by about 27 mV (worked by hand). VCM sets OUT's level while reset
-is closed and its noise reaches OUT there, so VCM needs a decoupling capacitor at the pin or a
-source well under 1 kOhm. The benches drive it through 1 kOhm, which adds about 18 uV at OUT at
-ss_hot and is not counted in the noise rows.
+example, droops by about 27 mV (worked by hand). VCM sets OUT's level while reset is closed and
+its noise reaches OUT there, so VCM needs a decoupling capacitor at the pin or a source well
+under 1 kOhm. The benches drive it through 1 kOhm, which adds about 18 uV at OUT at ss_hot (design notes, known thin margins) and
+is not counted in the noise rows.
 
 Sampling OUT
 ~~~~~~~~~~~~
@@ -387,21 +386,23 @@ Enable and start-up
 ~~~~~~~~~~~~~~~~~~~
 
 EN may change only while RST is high. After EN rises, IOUT settles to 0.1 % of span within
-14.1 us at the worst corner (the start-up row of the electrical characteristics), so the
-system discards every conversion whose integration starts less than 20 us after the edge.
-IOUT swings for about 1 us after the edge, so an EN edge during an integration would clip OUT.
+14.1 us at the worst corner (the start-up row of the electrical characteristics), so the system
+discards every conversion whose integration starts less than 20 us after the edge. IOUT swings
+for about 1 us after the edge, so an EN edge during an integration would clip OUT (design
+review).
 
 Temperature
 ~~~~~~~~~~~
 
 The core's gain and offset hardly move with die temperature, but the channel's span at OUT
 follows the integrator, through the charge that SUM's step takes from the integral, and its
-mid-scale level follows the reset level and the switch's charge. A system that calibrates once sees both. At tt the span falls
-from 792.6 mV at -40 C to 789.4 mV at 125 C, 0.4 %, and the mid-scale level rises from
-0.7716 to 0.7725 V (``channel`` bench at -40, 27, 85 and 125 C, ``make datasheet``), while the
-core's gain error stays within +0.148 to +0.154 % and its offset within -0.00029 to -0.00002
-(``linearity`` bench at five temperatures). The span's drift is about 25 ppm/K, so a transmitter
-that needs better than that over temperature calibrates the channel, not the core alone.
+mid-scale level follows the reset level and the switch's charge. A system that calibrates once
+sees both. At tt the span falls from 792.6 mV at -40 C to 789.4 mV at 125 C, 0.4 %, and the
+mid-scale level rises from 0.7716 to 0.7725 V (``channel`` bench at -40, 27, 85 and 125 C,
+``make datasheet``), while the core's gain error stays within +0.148 to +0.154 % and its offset
+within -0.00029 to -0.00002 (``linearity`` bench at five temperatures). The span's drift is
+about 25 ppm/K, so a transmitter that needs better than that over temperature calibrates the
+channel, not the core alone.
 
 .. figure:: plots/temperature.png
 
