@@ -357,8 +357,8 @@ When EN rises the block draws an inrush from VDD of 5.8 mA peak at tt, about 4 n
 characteristics). The VDD decoupling next to the block must supply it. A 1 nF capacitor, for
 example, droops by about 27 mV (worked by hand). VCM sets OUT's level while reset is closed and
 its noise reaches OUT there, so VCM needs a decoupling capacitor at the pin or a source well
-under 1 kOhm. The benches drive it through 1 kOhm, which adds about 18 uV at OUT at ss_hot (design notes, known thin margins) and
-is not counted in the noise rows.
+under 1 kOhm. The benches drive it through 1 kOhm, which adds about 18 uV at OUT at ss_hot
+(design notes, known thin margins) and is not counted in the noise rows.
 
 Sampling OUT
 ~~~~~~~~~~~~
