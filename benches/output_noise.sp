@@ -1,5 +1,6 @@
 * yelmir noise at OUT sampled at the end of the integration, .noise estimate
 .include ../ip/yelmir.spice
+.include ../ip/yelmir_integrator.spice
 .include fixture.spice
 
 * Trapezoidal integration rings in the branch currents of the large arm capacitances.
@@ -28,7 +29,7 @@ set num_threads=1
 set filetype=ascii
 
 * core current noise at SUM, reset closed
-noise v(sum_current) Iiref dec 20 5 300k
+noise v(sum_current) Iiref dec 20 5 50Meg
 setplot previous
 wrdata output_noise_core.data onoise_spectrum
 

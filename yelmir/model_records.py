@@ -21,6 +21,7 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 POINTS = 601
 DECADES = [10, 100, 1e3, 10e3, 100e3, 1e6, 10e6]
 COUNTS = [1, 2, 4, 8, 16, 32, 64, 128, 256]
+LOW_EDGES = [10.0, 1.0, 0.1]
 NONLINEARITY_LIMIT = 0.1
 LINE_LIMIT = 0.3
 RESULTS = ROOT / "results"
@@ -138,12 +139,18 @@ def noise(runs):
         dynamic.append([corner, f"{parts['core'] * 1e6:.1f}", f"{parts['reset'] * 1e6:.1f}", f"{parts['ota'] * 1e6:.1f}",
                         f"{model.conversion_snr_db(parameters):.2f}", *ranges])
     lines += ["Noise at OUT and dynamic range", "------------------------------", "",
-              "The first four columns are one conversion as the output_noise row counts it. The dynamic",
-              "range is the span over the rms noise of the mean of N consecutive conversions, with the",
+              "The first four columns are one conversion with the core's part counted to 250 kHz, where",
+              "the output_noise row counts it to 30 MHz. The dynamic range is the span over the rms noise",
+              "of the mean of N consecutive conversions, with the",
               f"1/f terms counted from {model.LOWEST_FREQUENCY:g} Hz and white noise over its whole band. The",
               f"specification's stretch row takes N = {model.AVERAGED_CONVERSIONS}.", ""]
     lines += rst_table(["Corner", "Core, uV", "Reset, uV", "OTA, uV", "One conversion, dB",
                         *[f"N = {count}, dB" for count in COUNTS]], dynamic)
+    lines += ["Lower edge of the 1/f integral", "------------------------------", "",
+              f"The dynamic range at N = {model.AVERAGED_CONVERSIONS} with the 1/f terms counted from each lower edge.", ""]
+    edges = [[corner, *(f"{model.dynamic_range_db(run[0], low=low):.2f}" for low in LOW_EDGES)]
+             for corner, run in runs.items() if not isinstance(run, str)]
+    lines += rst_table(["Corner", *[f"From {low:g} Hz, dB" for low in LOW_EDGES]], edges)
     lines += failed_lines(runs)
     (RESULTS / "model_noise.rst").write_text("\n".join(lines))
     return 0
