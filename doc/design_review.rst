@@ -145,3 +145,72 @@ covered as follows.
      - none
      - none needed. At ss_cold, 1.62 V, x = +0.4 the switches drop 13 and 19 mV
      - ``channel`` and ``nonlinearity`` at ss_cold
+
+The design was read a third time with the core drawn and the model and datasheet in, beside a
+first use from a fresh clone, a measurement of the drawn core and a check of the model against
+its own runs. The cases below come from that reading. Each is fixed or stated, and the last
+column names what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``make channel`` stopped in a fresh clone with no GDS of the core, because it built the
+       Python environment but not the layout, and the README named no install step for
+       ngspice, Magic, Netgen or python3-venv
+     - serious
+     - ``make channel`` and ``make test`` each install the missing tools
+       (``tools/install.sh``), build the environment and draw every layout. The README opens
+       with the two commands and says what the machine must already hold
+     - ``make channel`` in a fresh clone with an empty HOME, and CI, which runs the same
+       script
+   * - VDD ripple reaches Mref's VSG, because GREF is held against VSS by the amplifier's
+       NMOS output stage while Mref's source is VDD. At tt, x = +0.4 the review measured
+       0.023, 0.23, 2.2 and 9.5 x/V at 1 kHz, 10 kHz, 100 kHz and 1 MHz
+     - serious
+     - Not fixed here. It needs a gate drive referred to VDD on the amplifier. The datasheet
+       gives the rejection at 1 kHz, 100 kHz and 1 MHz over the five corners and asks for a
+       quiet supply
+     - the ``psrr`` datasheet run and the electrical characteristics. A supply rejection row
+       comes with the new drive
+   * - The ``output_noise`` row stopped the core's sinc-weighted noise at 250 kHz, but OUT is
+       sampled, so the whole band folds in. The review measured about 72.6 dB at ss_hot over
+       the whole band against the row's 73.6 dB
+     - moderate
+     - The core's part is swept and integrated to 30 MHz. The specification's own noise row
+       keeps its 10 Hz to 250 kHz band. ``signoff sim signoff/yelmir.toml output_noise
+       --corner ss_hot`` on the extracted leaves gives 72.64 dB
+     - ``output_noise``
+   * - OUT's level moves with the supply through the reset switch's charge, 4 to 8 mV/V
+     - minor
+     - Stated in the datasheet. The channel run against supply gives +4.3 mV/V at x = -0.2 to
+       +8.5 mV/V at x = +0.4 at tt
+     - the datasheet's run of the channel against supply
+   * - EN rising draws an inrush of about 8 mA for 3 ns
+     - minor
+     - The 20 us discard after EN rises already covers the data. The startup bench now prints
+       the peak and its charge, and the datasheet states both
+     - ``startup``, which prints the inrush at every corner
+   * - OUT leaves the 0.37 to 1.17 V window at the low MIM corner (0.306 to 1.202 V at 125 C,
+       1.62 V)
+     - minor
+     - The datasheet gives 0.27 to 1.23 V, the integrator's output range, as the range an ADC
+       must accept
+     - ``channel_hot_cap_low``
+   * - The matched unit array's rows are unevenly spaced, and Mexc/10 and Mref/10 sit 20.6 um
+       apart, half a pitch either side of the centre
+     - minor
+     - Even row pitch and the two copies side by side at the centre, when the core is next
+       drawn
+     - ``offset`` over mismatch and the layout picture
+   * - The model's channel check mostly repeated its own fit, since the integrator was fitted
+       on the channel at x = 0 plus an ideal test current at the same sample instant
+     - minor
+     - The integrator's parameters are fitted on the integrator alone, an ideal current into
+       SUM at integrations of 1 and 3 us, so the model row tests the model's structure. A test
+       ties the model's timing constants to the decks
+     - ``model_agreement``
