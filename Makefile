@@ -5,11 +5,15 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/yelmir.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/yelmir_core.gds
+INTEGRATOR_GDS := build/gds/yelmir_integrator.gds
+MACRO_GDS := build/gds/yelmir.gds
+LEF := build/lef/yelmir.lef
 
 .PHONY: all env channel layout plots margins crossings mismatch wires model-records datasheet results-table test pytest signoff clean
 
@@ -26,13 +30,26 @@ $(VENV)/ready: requirements.txt
 channel: env
 	signoff sim $(CONFIG) channel --corner tt
 
-layout: $(GDS)
+layout: $(GDS) $(MACRO_GDS) $(LEF)
 
-$(GDS): layout/yelmir_core.py $(wildcard ip/*.spice)
+$(GDS): layout/yelmir_core.py layout/draw.py $(wildcard ip/*.spice)
 	$(PYTHON_EXE) layout/yelmir_core.py $@
 
-plots: $(GDS)
-	$(PYTHON_EXE) layout/plot.py $(GDS) doc/layout.png
+$(INTEGRATOR_GDS): layout/yelmir_integrator.py layout/draw.py $(wildcard ip/*.spice)
+	$(PYTHON_EXE) layout/yelmir_integrator.py $@
+
+$(MACRO_GDS): layout/yelmir.py $(GDS) $(INTEGRATOR_GDS)
+	$(PYTHON_EXE) layout/yelmir.py $@
+
+# Magic exits 0 even when it writes nothing, so the file is checked
+$(LEF): $(MACRO_GDS) layout/lef.tcl
+	rm -f $@
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/lef.tcl > magic.log 2>&1
+	test -f $@ || { echo "Magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
+
+plots: $(MACRO_GDS)
+	$(PYTHON_EXE) layout/plot.py $(MACRO_GDS) doc/layout.png
 
 # records too long for CI, written to results/
 crossings: env layout
@@ -80,7 +97,7 @@ $(addprefix datasheet-,$(DATASHEET_RUNS)): datasheet-%: env layout
 datasheet: $(addprefix datasheet-,$(DATASHEET_RUNS))
 	$(PYTHON) -m yelmir.sheet plots $(DATASHEET) doc/plots
 
-pytest: env
+pytest: env layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run, then the verdicts are judged together

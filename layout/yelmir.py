@@ -1,0 +1,186 @@
+"""Yelmir macro: the core and the integrator side by side over a channel that carries every pin."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from draw import MET2, MET3, MET3_LABEL, VIA2, Canvas, snap, via_array
+
+ROOT = Path(__file__).resolve().parent.parent
+GDS = ROOT / "build" / "gds"
+
+# pins along the bottom edge, left to right
+# The sensor and its Kelvin leads come first, under the core's spine. IOUT sits beside SUM,
+# where the chip joins them, and RST, the one fast edge, lies at the far end from SUM.
+PINS = ["IREF", "SENSE", "SENSE_K", "REF", "REF_K", "VSS", "VDD", "EN", "IOUT", "SUM", "VCM", "OUT", "RST"]
+CORE_PORTS = ["VDD", "VSS", "IREF", "SENSE", "SENSE_K", "REF", "REF_K", "IOUT", "EN", "IBIAS"]
+INTEGRATOR_PORTS = ["VDD", "VSS", "SUM", "OUT", "VCM", "RST", "EN", "IBIAS"]
+
+PIN_WIDTH = {"VDD": 10.0, "VSS": 10.0}
+PIN_SPACE = 4.0
+TRACK_WIDTH = {"VDD": 6.0, "VSS": 6.0}
+TRACK_SPACE = 1.0
+CELL_GAP = 5.0       # between the two cells, and from the cells to the channel
+KEEP_OUT = 1.5       # pins from the met3 that comes down from the cells
+
+
+def width(table, net, default):
+    return table.get(net, default)
+
+
+def load(canvas, path, name):
+    """Copies a drawn cell in as a subcell without its labels, so that only the macro's own name nets."""
+    source = db.Layout()
+    source.read(str(path))
+    cell = canvas.layout.create_cell(name)
+    cell.copy_tree(source.cell(name))
+    for index in canvas.layout.layer_indexes():
+        info = canvas.layout.get_info(index)
+        if info.datatype in (5, 16):
+            for each in [cell] + [canvas.layout.cell(child) for child in cell.called_cells()]:
+                each.shapes(index).clear()
+    return cell
+
+
+def met3(layout, cell):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*MET3)))
+
+
+def core_drops(source):
+    """Each port column of the core: its x range and its lowest end, read from the labels."""
+    layout = source.layout()
+    metal = met3(layout, source)
+    drops = {}
+    for shape in source.shapes(layout.layer(*MET3_LABEL)).each():
+        if not shape.is_text() or shape.text.string not in CORE_PORTS:
+            continue
+        x, y = shape.text.x, shape.text.y
+        crossing = (metal & db.Region(db.Box(x - 5000, y - 1, x + 5000, y + 1))).merged()
+        piece = next(polygon.bbox() for polygon in crossing.each() if polygon.bbox().left <= x <= polygon.bbox().right)
+        column = (metal & db.Region(db.Box(piece.left, source.bbox().bottom, piece.right, y))).merged()
+        bottom = next(polygon.bbox().bottom for polygon in column.each() if polygon.bbox().contains(db.Point(x, y)))
+        drops[shape.text.string] = (piece.left, piece.right, bottom)
+    return drops
+
+
+def integrator_drops(source):
+    """Each port of the integrator: the x range of its met3 where the label meets the bottom edge."""
+    layout = source.layout()
+    edge = source.bbox().bottom
+    metal = (met3(layout, source) & db.Region(db.Box(source.bbox().left, edge, source.bbox().right, edge + 10))).merged()
+    drops = {}
+    for shape in source.shapes(layout.layer(*MET3_LABEL)).each():
+        if not shape.is_text() or shape.text.string not in INTEGRATOR_PORTS:
+            continue
+        point = db.Point(shape.text.x, edge + 5)
+        box = next(polygon.bbox() for polygon in metal.each() if polygon.bbox().contains(point))
+        drops.setdefault(shape.text.string, []).append((box.left, box.right, edge))
+    return drops
+
+
+def band_right(cell, layout, bottom, top):
+    """Rightmost drawn shape of the cell between two heights."""
+    right = None
+    band = db.Box(cell.bbox().left, bottom, cell.bbox().right, top)
+    for index in layout.layer_indexes():
+        region = db.Region(cell.begin_shapes_rec_touching(index, band)) & db.Region(band)
+        if not region.is_empty():
+            right = max(right or region.bbox().right, region.bbox().right)
+    return right
+
+
+def build(out):
+    canvas = Canvas("yelmir")
+    layout = canvas.layout
+    dbu = layout.dbu
+
+    def um(value):
+        return value * dbu
+
+    # the drawn cells, read before their labels go
+    core_source = db.Layout()
+    core_source.read(str(GDS / "yelmir_core.gds"))
+    integrator_source = db.Layout()
+    integrator_source.read(str(GDS / "yelmir_integrator.gds"))
+    core_ports = core_drops(core_source.cell("yelmir_core"))
+    integrator_ports = integrator_drops(integrator_source.cell("yelmir_integrator"))
+
+    core = load(canvas, GDS / "yelmir_core.gds", "yelmir_core")
+    integrator = load(canvas, GDS / "yelmir_integrator.gds", "yelmir_integrator")
+    core_box = core.dbbox()
+    integrator_box = integrator.dbbox()
+
+    # the integrator beside the core's lower rows, bottoms level
+    top = core_box.bottom + integrator_box.height() + CELL_GAP
+    right = um(band_right(core, layout, round(core_box.bottom / dbu), round(top / dbu)))
+    shift = db.DVector(snap(right + CELL_GAP - integrator_box.left), snap(core_box.bottom - integrator_box.bottom))
+    canvas.cell.insert(db.DCellInstArray(core.cell_index(), db.DTrans()))
+    canvas.cell.insert(db.DCellInstArray(integrator.cell_index(), db.DTrans(shift)))
+
+    # met3 coming down from the cells into the channel, in um
+    drops = {}
+    for net, (x1, x2, bottom) in core_ports.items():
+        drops.setdefault(net, []).append((um(x1), um(x2), um(bottom)))
+    for net, pieces in integrator_ports.items():
+        for x1, x2, bottom in pieces:
+            drops.setdefault(net, []).append((um(x1) + shift.x, um(x2) + shift.x, um(bottom) + shift.y))
+
+    # tracks, top down
+    ceiling = min(core_box.bottom, integrator_box.bottom + shift.y) - CELL_GAP
+    tracks = {}
+    y = ceiling
+    for net in PINS + ["IBIAS"]:
+        half = width(TRACK_WIDTH, net, 1.0) / 2
+        tracks[net] = snap(y - half)
+        y -= 2 * half + TRACK_SPACE
+    floor = snap(y - CELL_GAP)
+
+    # pins, left to right, clear of every drop
+    taken = sorted((x1 - KEEP_OUT, x2 + KEEP_OUT) for pieces in drops.values() for x1, x2, _ in pieces)
+    pins = {}
+    x = core_box.left
+    for net in PINS:
+        pin = width(PIN_WIDTH, net, 2.0)
+        for low, high in taken:
+            if x < high and x + pin > low:
+                x = high
+        pins[net] = (snap(x), snap(x + pin))
+        x += pin + PIN_SPACE
+
+    # drops to their tracks
+    for net, pieces in drops.items():
+        half = width(TRACK_WIDTH, net, 1.0) / 2
+        y = tracks[net]
+        for x1, x2, bottom in pieces:
+            canvas.box(MET3, x1, y - half, x2, bottom + 0.5)
+            via_array(canvas, VIA2, (x1 + x2) / 2, y, x2 - x1 - 0.2, 2 * half - 0.2, 0.2, 0.2)
+
+    # pins from the bottom edge up to their tracks, each labelled over its whole metal
+    pin_layer = layout.layer(70, 16)
+    label_layer = layout.layer(*MET3_LABEL)
+    for net, (x1, x2) in pins.items():
+        half = width(TRACK_WIDTH, net, 1.0) / 2
+        y = tracks[net]
+        canvas.box(MET3, x1, floor, x2, y + half)
+        canvas.cell.shapes(pin_layer).insert(db.DBox(x1, floor, x2, y + half))
+        via_array(canvas, VIA2, (x1 + x2) / 2, y, x2 - x1 - 0.2, 2 * half - 0.2, 0.2, 0.2)
+        label = db.DText(net, db.DTrans(db.DVector(snap((x1 + x2) / 2), snap(floor + 0.5))))
+        canvas.cell.shapes(label_layer).insert(label)
+        canvas.cell.shapes(pin_layer).insert(label)
+
+    # tracks across their drops and pins
+    for net, y in tracks.items():
+        half = width(TRACK_WIDTH, net, 1.0) / 2
+        xs = [x for x1, x2, _ in drops.get(net, []) for x in (x1, x2)] + list(pins.get(net, ()))
+        canvas.box(MET2, min(xs), y - half, max(xs), y + half)
+
+    # lower left corner to the origin, as a LEF with ORIGIN 0 0 expects
+    box = canvas.cell.dbbox()
+    canvas.cell.transform(db.DTrans(db.DVector(-box.left, -box.bottom)))
+    canvas.write(out)
+    return canvas
+
+
+if __name__ == "__main__":
+    build(sys.argv[1] if len(sys.argv) > 1 else GDS / "yelmir.gds")
