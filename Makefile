@@ -11,7 +11,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CONFIG := signoff/yelmir.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/yelmir_core.gds
-INTEGRATOR_GDS := build/gds/yelmir_integrator.gds
+INTEGRATOR_GDS := build/gds/integrator_ota.gds build/gds/reset_switch.gds build/gds/yelmir_integrator.gds
 MACRO_GDS := build/gds/yelmir.gds
 LEF := build/lef/yelmir.lef
 
@@ -30,15 +30,15 @@ $(VENV)/ready: requirements.txt
 channel: env
 	signoff sim $(CONFIG) channel --corner tt
 
-layout: $(GDS) $(MACRO_GDS) $(LEF)
+layout: $(GDS) $(INTEGRATOR_GDS) $(MACRO_GDS) $(LEF)
 
 $(GDS): layout/yelmir_core.py layout/draw.py $(wildcard ip/*.spice)
 	$(PYTHON_EXE) layout/yelmir_core.py $@
 
-$(INTEGRATOR_GDS): layout/yelmir_integrator.py layout/draw.py $(wildcard ip/*.spice)
-	$(PYTHON_EXE) layout/yelmir_integrator.py $@
+$(INTEGRATOR_GDS) &: layout/yelmir_integrator.py layout/draw.py $(wildcard ip/*.spice)
+	$(PYTHON_EXE) layout/yelmir_integrator.py build/gds/yelmir_integrator.gds
 
-$(MACRO_GDS): layout/yelmir.py $(GDS) $(INTEGRATOR_GDS)
+$(MACRO_GDS): layout/yelmir.py $(GDS) build/gds/yelmir_integrator.gds
 	$(PYTHON_EXE) layout/yelmir.py $@
 
 # Magic exits 0 even when it writes nothing, so the file is checked
