@@ -10,10 +10,12 @@ from draw import MET2, MET3, MET3_LABEL, VIA2, Canvas, snap, via_array
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds"
 
-# pins along the bottom edge, left to right
+# pins along the bottom edge, left to right, under the core and then under the integrator
 # The sensor and its Kelvin leads come first, under the core's spine. IOUT sits beside SUM,
 # where the chip joins them, and RST, the one fast edge, lies at the far end from SUM.
-PINS = ["IREF", "SENSE", "SENSE_K", "REF", "REF_K", "VSS", "VDD", "EN", "IOUT", "SUM", "VCM", "OUT", "RST"]
+CORE_PINS = ["IREF", "SENSE", "SENSE_K", "REF", "REF_K", "VSS", "VDD", "EN"]
+INTEGRATOR_PINS = ["IOUT", "SUM", "VCM", "OUT", "RST"]
+PINS = CORE_PINS + INTEGRATOR_PINS
 CORE_PORTS = ["VDD", "VSS", "IREF", "SENSE", "SENSE_K", "REF", "REF_K", "IOUT", "EN", "IBIAS"]
 INTEGRATOR_PORTS = ["VDD", "VSS", "SUM", "OUT", "VCM", "RST", "EN", "IBIAS"]
 
@@ -68,12 +70,12 @@ def integrator_drops(source):
     """Each port of the integrator: the x range of its met3 where the label meets the bottom edge."""
     layout = source.layout()
     edge = source.bbox().bottom
-    metal = (met3(layout, source) & db.Region(db.Box(source.bbox().left, edge, source.bbox().right, edge + 10))).merged()
+    metal = (met3(layout, source) & db.Region(db.Box(source.bbox().left, edge, source.bbox().right, edge + 500))).merged()
     drops = {}
     for shape in source.shapes(layout.layer(*MET3_LABEL)).each():
         if not shape.is_text() or shape.text.string not in INTEGRATOR_PORTS:
             continue
-        point = db.Point(shape.text.x, edge + 5)
+        point = db.Point(shape.text.x, edge + 250)
         box = next(polygon.bbox() for polygon in metal.each() if polygon.bbox().contains(point))
         drops.setdefault(shape.text.string, []).append((box.left, box.right, edge))
     return drops
@@ -140,13 +142,15 @@ def build(out):
     taken = sorted((x1 - KEEP_OUT, x2 + KEEP_OUT) for pieces in drops.values() for x1, x2, _ in pieces)
     pins = {}
     x = core_box.left
-    for net in PINS:
-        pin = width(PIN_WIDTH, net, 2.0)
-        for low, high in taken:
-            if x < high and x + pin > low:
-                x = high
-        pins[net] = (snap(x), snap(x + pin))
-        x += pin + PIN_SPACE
+    for group, start in ((CORE_PINS, core_box.left), (INTEGRATOR_PINS, integrator_box.left + shift.x)):
+        x = max(x, start)
+        for net in group:
+            pin = width(PIN_WIDTH, net, 2.0)
+            for low, high in taken:
+                if x < high and x + pin > low:
+                    x = high
+            pins[net] = (snap(x), snap(x + pin))
+            x += pin + PIN_SPACE
 
     # drops to their tracks
     for net, pieces in drops.items():
