@@ -318,3 +318,44 @@ Pending
 
 ``signoff/pending`` lists every item that CI does not yet meet. It holds no row at this
 release.
+
+Layout and pins
+---------------
+
+Yelmir is delivered as one hard macro, top cell ``yelmir``, 425.9 um wide and 956.7 um tall
+(0.407 mm², the figure ``yelmir.area_um2`` of ``signoff run signoff/yelmir_macro.toml``).
+The core takes the left side. The integrator stands beside the core's lower rows, under the
+overhang of the matched unit array, with its bottom level with the core's. Below both cells a
+48 um channel of met2 tracks joins VDD, VSS, EN and IBIAS between them and brings every port to
+its pin. IBIAS has no pin. ``make layout`` writes the GDS to ``build/gds/yelmir.gds`` and
+the LEF to ``build/lef/yelmir.lef`` (CLASS BLOCK, ORIGIN 0 0).
+
+Every pin is a met3 rectangle on the bottom edge, drawn from y = 0 up to its track and labelled
+over its whole area, so the LEF holds one PIN rectangle for each of the 13 ports. The sensor and
+reference pins sit together at the left, each force pin next to its Kelvin pin. IOUT and SUM
+are two pins side by side, and the chip must join them with a short wire. The table gives each
+pin's centre from the macro's lower left corner, as written to the LEF.
+
+=======  ======  =====  ==========  ================
+Pin      Edge    Layer  Width (um)  Centre x, y (um)
+=======  ======  =====  ==========  ================
+IREF     bottom  met3   2.0         15.10, 0
+SENSE    bottom  met3   2.0         29.50, 0
+SENSE_K  bottom  met3   2.0         35.50, 0
+REF      bottom  met3   2.0         41.50, 0
+REF_K    bottom  met3   2.0         47.50, 0
+VSS      bottom  met3   10.0        57.50, 0
+VDD      bottom  met3   10.0        71.50, 0
+EN       bottom  met3   2.0         81.50, 0
+IOUT     bottom  met3   2.0         305.00, 0
+SUM      bottom  met3   2.0         311.00, 0
+VCM      bottom  met3   2.0         317.00, 0
+OUT      bottom  met3   2.0         323.00, 0
+RST      bottom  met3   2.0         329.00, 0
+=======  ======  =====  ==========  ================
+
+.. figure:: layout.png
+   :width: 40 %
+
+   The macro, with the core on the left, the integrator to the right of its lower rows and the
+   pin channel along the bottom edge (``make plots``).

@@ -388,3 +388,14 @@ figures are from the development decks of each block, except those that name a b
   1/gm of XN5 to VSS, so a capacitor from the gate to VDD would need nanofarads to make it
   follow VDD. A fix needs an output stage held against VDD, which means a new amplifier, loop
   design and layout, and was not tried.
+
+Macro
+-----
+
+The entry below was met in the LEF that ``make layout`` writes, while the top script was
+written.
+
+LEF origin away from the corner
+   The core keeps its met3 spine left of x = 0, and the pin channel lies below y = 0, so the
+   first LEF that Magic wrote had ORIGIN 60.5 49.595. The top script now moves the macro's
+   lower left corner to (0, 0) before it writes the GDS, and the LEF's ORIGIN is 0 0.

@@ -1,5 +1,6 @@
 """Yelmir macro: the core and the integrator side by side over a channel that carries every pin."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -24,6 +25,7 @@ PIN_SPACE = 4.0
 TRACK_WIDTH = {"VDD": 6.0, "VSS": 6.0}
 TRACK_SPACE = 1.0
 CELL_GAP = 5.0       # between the two cells, and from the cells to the channel
+PLACE_GRID = 0.5     # the integrator's offset, so that every pin lands on it
 KEEP_OUT = 1.5       # pins from the met3 that comes down from the cells
 
 
@@ -116,7 +118,8 @@ def build(out):
     # the integrator beside the core's lower rows, bottoms level
     top = core_box.bottom + integrator_box.height() + CELL_GAP
     right = um(band_right(core, layout, round(core_box.bottom / dbu), round(top / dbu)))
-    shift = db.DVector(snap(right + CELL_GAP - integrator_box.left), snap(core_box.bottom - integrator_box.bottom))
+    across = math.ceil((right + CELL_GAP - integrator_box.left) / PLACE_GRID) * PLACE_GRID
+    shift = db.DVector(snap(across), snap(core_box.bottom - integrator_box.bottom))
     canvas.cell.insert(db.DCellInstArray(core.cell_index(), db.DTrans()))
     canvas.cell.insert(db.DCellInstArray(integrator.cell_index(), db.DTrans(shift)))
 
@@ -161,6 +164,8 @@ def build(out):
             via_array(canvas, VIA2, (x1 + x2) / 2, y, x2 - x1 - 0.2, 2 * half - 0.2, 0.2, 0.2)
 
     # pins from the bottom edge up to their tracks, each labelled over its whole metal
+    # Magic gives a LEF pin the rectangle of a pin-purpose (70/16) box under its text. A 70/5
+    # text alone gives a pin of a point, so every pin carries both.
     pin_layer = layout.layer(70, 16)
     label_layer = layout.layer(*MET3_LABEL)
     for net, (x1, x2) in pins.items():
