@@ -322,8 +322,8 @@ release.
 Layout and pins
 ---------------
 
-Yelmir is delivered as one hard macro, top cell ``yelmir``, 425.9 um wide and 956.7 um tall
-(0.407 mm², the figure ``yelmir.area_um2`` of ``signoff run signoff/yelmir_macro.toml``).
+Yelmir is delivered as one hard macro, top cell ``yelmir``, 402.9 um wide and 956.7 um tall
+(0.385 mm², the figure ``yelmir.area_um2`` of ``signoff run signoff/yelmir_macro.toml``).
 The core takes the left side. The integrator stands beside the core's lower rows, under the
 overhang of the matched unit array, with its bottom level with the core's. Below both cells a
 48 um channel of met2 tracks joins VDD, VSS, EN and IBIAS between them and brings every port to
