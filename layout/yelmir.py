@@ -29,22 +29,17 @@ PLACE_GRID = 0.5     # the integrator's offset, so that every pin lands on it
 KEEP_OUT = 1.5       # pins from the met3 that comes down from the cells
 
 
-def width(table, net, default):
-    return table.get(net, default)
-
-
-def load(canvas, path, name):
-    """Copies a drawn cell in as a subcell without its labels, so that only the macro's own name nets."""
+def load(canvas, name):
+    """A drawn cell's layout as read, and the cell's copy in the macro without labels, so that only the macro's own name nets."""
     source = db.Layout()
-    source.read(str(path))
+    source.read(str(GDS / f"{name}.gds"))
     cell = canvas.layout.create_cell(name)
     cell.copy_tree(source.cell(name))
     for index in canvas.layout.layer_indexes():
-        info = canvas.layout.get_info(index)
-        if info.datatype in (5, 16):
+        if canvas.layout.get_info(index).datatype in (5, 16):
             for each in [cell] + [canvas.layout.cell(child) for child in cell.called_cells()]:
                 each.shapes(index).clear()
-    return cell
+    return source, cell
 
 
 def met3(layout, cell):
@@ -102,16 +97,11 @@ def build(out):
     def um(value):
         return value * dbu
 
-    # the drawn cells, read before their labels go
-    core_source = db.Layout()
-    core_source.read(str(GDS / "yelmir_core.gds"))
-    integrator_source = db.Layout()
-    integrator_source.read(str(GDS / "yelmir_integrator.gds"))
+    # the drawn cells, their ports read before the labels go
+    core_source, core = load(canvas, "yelmir_core")
+    integrator_source, integrator = load(canvas, "yelmir_integrator")
     core_ports = core_drops(core_source.cell("yelmir_core"))
     integrator_ports = integrator_drops(integrator_source.cell("yelmir_integrator"))
-
-    core = load(canvas, GDS / "yelmir_core.gds", "yelmir_core")
-    integrator = load(canvas, GDS / "yelmir_integrator.gds", "yelmir_integrator")
     core_box = core.dbbox()
     integrator_box = integrator.dbbox()
 
@@ -136,7 +126,7 @@ def build(out):
     tracks = {}
     y = ceiling
     for net in PINS + ["IBIAS"]:
-        half = width(TRACK_WIDTH, net, 1.0) / 2
+        half = TRACK_WIDTH.get(net, 1.0) / 2
         tracks[net] = snap(y - half)
         y -= 2 * half + TRACK_SPACE
     floor = snap(y - CELL_GAP)
@@ -148,7 +138,7 @@ def build(out):
     for group, start in ((CORE_PINS, core_box.left), (INTEGRATOR_PINS, integrator_box.left + shift.x)):
         x = max(x, start)
         for net in group:
-            pin = width(PIN_WIDTH, net, 2.0)
+            pin = PIN_WIDTH.get(net, 2.0)
             for low, high in taken:
                 if x < high and x + pin > low:
                     x = high
@@ -157,19 +147,19 @@ def build(out):
 
     # drops to their tracks
     for net, pieces in drops.items():
-        half = width(TRACK_WIDTH, net, 1.0) / 2
+        half = TRACK_WIDTH.get(net, 1.0) / 2
         y = tracks[net]
         for x1, x2, bottom in pieces:
             canvas.box(MET3, x1, y - half, x2, bottom + 0.5)
             via_array(canvas, VIA2, (x1 + x2) / 2, y, x2 - x1 - 0.2, 2 * half - 0.2, 0.2, 0.2)
 
     # pins from the bottom edge up to their tracks, each labelled over its whole metal
-    # Magic gives a LEF pin the rectangle of a pin-purpose (70/16) box under its text. A 70/5
-    # text alone gives a pin of a point, so every pin carries both.
+    # Each text also sits on a pin-purpose (70/16) box of the pin's size, so that the PIN that
+    # Magic writes to the LEF is the whole pin.
     pin_layer = layout.layer(70, 16)
     label_layer = layout.layer(*MET3_LABEL)
     for net, (x1, x2) in pins.items():
-        half = width(TRACK_WIDTH, net, 1.0) / 2
+        half = TRACK_WIDTH.get(net, 1.0) / 2
         y = tracks[net]
         canvas.box(MET3, x1, floor, x2, y + half)
         canvas.cell.shapes(pin_layer).insert(db.DBox(x1, floor, x2, y + half))
@@ -180,7 +170,7 @@ def build(out):
 
     # tracks across their drops and pins
     for net, y in tracks.items():
-        half = width(TRACK_WIDTH, net, 1.0) / 2
+        half = TRACK_WIDTH.get(net, 1.0) / 2
         xs = [x for x1, x2, _ in drops.get(net, []) for x in (x1, x2)] + list(pins.get(net, ()))
         canvas.box(MET2, min(xs), y - half, max(xs), y + half)
 
