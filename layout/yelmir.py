@@ -30,7 +30,7 @@ KEEP_OUT = 1.5       # pins from the met3 that comes down from the cells
 
 
 def load(canvas, name):
-    """A drawn cell's layout as read, and the cell's copy in the macro without labels, so that only the macro's own name nets."""
+    """A drawn cell's layout, and its copy in the macro without labels, so that only the macro's own name nets."""
     source = db.Layout()
     source.read(str(GDS / f"{name}.gds"))
     cell = canvas.layout.create_cell(name)
@@ -67,7 +67,8 @@ def integrator_drops(source):
     """Each port of the integrator: the x range of its met3 where the label meets the bottom edge."""
     layout = source.layout()
     edge = source.bbox().bottom
-    metal = (met3(layout, source) & db.Region(db.Box(source.bbox().left, edge, source.bbox().right, edge + 500))).merged()
+    strip = db.Region(db.Box(source.bbox().left, edge, source.bbox().right, edge + 500))
+    metal = (met3(layout, source) & strip).merged()
     drops = {}
     for shape in source.shapes(layout.layer(*MET3_LABEL)).each():
         if not shape.is_text() or shape.text.string not in INTEGRATOR_PORTS:
