@@ -5,12 +5,15 @@ SHELL := /bin/bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 CONFIG := signoff/yelmir.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/yelmir_core.gds
 INTEGRATOR_GDS := build/gds/integrator_ota.gds build/gds/reset_switch.gds build/gds/yelmir_integrator.gds
+MACRO_GDS := build/gds/yelmir.gds
+LEF := build/lef/yelmir.lef
 
 .PHONY: all tools env channel layout plots margins crossings mismatch wires model-records datasheet results-table test pytest signoff clean
 
@@ -31,7 +34,7 @@ $(VENV)/ready: requirements.txt | tools
 channel: env layout
 	signoff sim $(CONFIG) channel --corner tt
 
-layout: $(GDS) $(INTEGRATOR_GDS)
+layout: $(GDS) $(INTEGRATOR_GDS) $(MACRO_GDS) $(LEF)
 
 $(GDS): layout/yelmir_core.py layout/draw.py $(wildcard ip/*.spice) | tools
 	$(PYTHON_EXE) layout/yelmir_core.py $@
@@ -39,8 +42,18 @@ $(GDS): layout/yelmir_core.py layout/draw.py $(wildcard ip/*.spice) | tools
 $(INTEGRATOR_GDS) &: layout/yelmir_integrator.py layout/draw.py $(wildcard ip/*.spice) | tools
 	$(PYTHON_EXE) layout/yelmir_integrator.py build/gds/yelmir_integrator.gds
 
-plots: $(GDS)
-	$(PYTHON_EXE) layout/plot.py $(GDS) doc/layout.png
+$(MACRO_GDS): layout/yelmir.py $(GDS) build/gds/yelmir_integrator.gds
+	$(PYTHON_EXE) layout/yelmir.py $@
+
+# Magic exits 0 even when it writes nothing, so the file is checked
+$(LEF): $(MACRO_GDS) layout/lef.tcl
+	rm -f $@
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/lef.tcl > magic.log 2>&1
+	test -f $@ || { echo "Magic wrote no $@, see $(@D)/magic.log" >&2; exit 1; }
+
+plots: $(MACRO_GDS)
+	$(PYTHON_EXE) layout/plot.py $(MACRO_GDS) doc/layout.png
 
 # records too long for CI, written to results/
 crossings: env layout
@@ -93,7 +106,7 @@ $(addprefix datasheet-,$(DATASHEET_RUNS)): datasheet-%: env layout
 datasheet: $(addprefix datasheet-,$(DATASHEET_RUNS))
 	$(PYTHON) -m yelmir.sheet plots $(DATASHEET) doc/plots
 
-pytest: env
+pytest: env layout
 	$(PYTHON) -m pytest -q tests
 
 # every configuration is run, then the verdicts are judged together

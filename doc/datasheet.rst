@@ -441,13 +441,55 @@ ripple is the ``psrr`` bench.
      - Referred to x, a volt of ripple on VDD moves the output current by 0.024 at 1 kHz
        (-32 dB), and the figure rises by 20 dB a decade to 6.5 to 9.5 per volt near 1 MHz
 
+Layout and pins
+---------------
+
+Yelmir is delivered as one hard macro, top cell ``yelmir``, 402.9 um wide and 956.7 um tall
+(0.385 mm², the figure ``yelmir.area_um2`` of ``signoff run signoff/yelmir_macro.toml``).
+The core takes the left side. The integrator stands beside the core's lower rows, under the
+overhang of the matched unit array, with its bottom level with the core's. Below both cells a
+48 um channel of met2 tracks joins VDD, VSS, EN and IBIAS between them and brings every port to
+its pin. IBIAS has no pin. ``make layout`` writes the GDS to ``build/gds/yelmir.gds`` and
+the LEF to ``build/lef/yelmir.lef`` (CLASS BLOCK, ORIGIN 0 0).
+
+Every pin is a met3 rectangle on the bottom edge, drawn from y = 0 up to its track and labelled
+over its whole area, so the LEF holds one PIN rectangle for each of the 13 ports. The sensor and
+reference pins sit together at the left, each force pin next to its Kelvin pin. IOUT and SUM
+are two pins side by side, and the chip must join them with a short wire. The table gives each
+pin's centre from the macro's lower left corner, as written to the LEF.
+
+=======  ======  =====  ==========  ================
+Pin      Edge    Layer  Width (um)  Centre x, y (um)
+=======  ======  =====  ==========  ================
+IREF     bottom  met3   2.0         15.10, 0
+SENSE    bottom  met3   2.0         29.50, 0
+SENSE_K  bottom  met3   2.0         35.50, 0
+REF      bottom  met3   2.0         41.50, 0
+REF_K    bottom  met3   2.0         47.50, 0
+VSS      bottom  met3   10.0        57.50, 0
+VDD      bottom  met3   10.0        71.50, 0
+EN       bottom  met3   2.0         81.50, 0
+IOUT     bottom  met3   2.0         305.00, 0
+SUM      bottom  met3   2.0         311.00, 0
+VCM      bottom  met3   2.0         317.00, 0
+OUT      bottom  met3   2.0         323.00, 0
+RST      bottom  met3   2.0         329.00, 0
+=======  ======  =====  ==========  ================
+
+.. figure:: layout.png
+   :width: 40 %
+
+   The macro, with the core on the left, the integrator to the right of its lower rows and the
+   pin channel along the bottom edge (``make plots``).
+
 What was not run
 ----------------
 
-- The integrator is simulated as a schematic with estimated wire loads. Only the core is
-  drawn and extracted.
-- ``signoff run`` extracts the core with capacitance only. Wire resistance was checked with
-  ``make wires`` at three corners for the linearity figures alone.
+- ``signoff run`` extracts every drawn cell with capacitance only. Wire resistance was checked
+  with ``make wires`` at three corners for the linearity figures alone, and once on the whole
+  macro for the channel at tt (0.0063 % against 0.0068 % with capacitance only, a scratch
+  copy of ``signoff/yelmir_macro.toml`` with ``parasitics = "rc"`` run as ``signoff sim
+  build/macro_rc.toml channel --corner tt``, 20 minutes on one thread).
 - Mismatch runs only at the typical corner, 30 samples in CI and 200 in ``make mismatch``.
 - The noise figures are ``.noise`` estimates, since ngspice's devices are silent in transient.
 - The special cases and the temperature sweeps were run at the typical process only. The

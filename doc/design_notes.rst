@@ -437,3 +437,14 @@ Phase margin of the drawn OTA
    the three leaves in ``signoff/yelmir.toml``). The capm plate shields the met4 sheet from
    the bottom plate, so the drawn array should lie closer to the schematic's 15 pF than that
    figure.
+
+Macro
+-----
+
+The entry below was met in the LEF that ``make layout`` writes, while the top script was
+written.
+
+LEF origin away from the corner
+   The core keeps its met3 spine left of x = 0, and the pin channel lies below y = 0, so the
+   first LEF that Magic wrote had ORIGIN 60.5 49.595. The top script now moves the macro's
+   lower left corner to (0, 0) before it writes the GDS, and the LEF's ORIGIN is 0 0.
