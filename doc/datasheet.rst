@@ -35,10 +35,9 @@ How it works
                                                        ▼ SUM (VCM = 0.9 V)
                         yelmir_integrator: folded-cascode OTA, 15 pF MIM, NMOS reset switch ─► OUT
 
-The block has two cells. ``yelmir_core`` holds the bias, both arms, the amplifier, the two
-copies and the subtraction mirror, and is drawn. ``yelmir_integrator`` holds the
-folded-cascode OTA, the 15 pF MIM integration capacitor and the NMOS reset switch, and is a
-schematic. Inside the OTA a 30 pF MIM capacitor from its output to VSS sets the bandwidth. It
+The block has two cells, and both are drawn. ``yelmir_core`` holds the bias, both arms, the
+amplifier, the two copies and the subtraction mirror. ``yelmir_integrator`` holds the
+folded-cascode OTA, the 15 pF MIM integration capacitor and the NMOS reset switch. Inside the OTA a 30 pF MIM capacitor from its output to VSS sets the bandwidth. It
 belongs to the integrator and is always there, so it is not a load that the user connects and
 it takes nothing from the 2 pF that OUT may drive. The amplifier senses both arm nodes through
 Kelvin pins that carry no current, so lead and trace drops in the force paths stay out of the
@@ -52,9 +51,10 @@ tt in the results table's run). OUT is sampled at the end of the low half of RST
 .. figure:: layout.png
    :width: 50 %
 
-   The drawn core, 362 um by 909 um, with the NMOS rows at the bottom, the PMOS bias row, the
-   arm cascodes under the 88 pF Miller capacitor, and the common-centroid array of the 34
-   matched PMOS units at the top (``make plots``).
+   The macro, 402.9 um by 956.7 um. The core is on the left, with its NMOS rows at the bottom,
+   the PMOS bias row, the arm cascodes under the 88 pF Miller capacitor and the common-centroid
+   array of the 34 matched PMOS units at the top. The integrator stands to the right of the
+   core's lower rows, and the pins lie along the bottom edge (``make plots``).
 
 Pins
 ----
@@ -261,8 +261,8 @@ Main curves
 -----------
 
 Each plot is drawn by ``python -m yelmir.sheet`` from the runs of ``make datasheet``, which
-simulates the core as Magic extracts it from the drawn layout (capacitance only) with the
-integrator's schematic. The corner of each is named in its caption.
+simulates yelmir_core, integrator_ota and reset_switch as Magic extracts them from their drawn
+layouts (capacitance only). The corner of each is named in its caption.
 
 .. figure:: plots/transfer.png
 
@@ -476,11 +476,7 @@ OUT      bottom  met3   2.0         323.00, 0
 RST      bottom  met3   2.0         329.00, 0
 =======  ======  =====  ==========  ================
 
-.. figure:: layout.png
-   :width: 40 %
-
-   The macro, with the core on the left, the integrator to the right of its lower rows and the
-   pin channel along the bottom edge (``make plots``).
+The picture of the macro is in the How it works section.
 
 What was not run
 ----------------

@@ -34,19 +34,66 @@ timing of RST and EN, the transfer and its model, the results at every corner, t
 the noise and dynamic range, and its behaviour with a broken sensor, beyond the span and with
 EN low.
 
+## Getting started
+
+On a fresh clone two commands do the whole set-up, each building what it needs (the missing
+apt tools, the Python environment and every layout):
+
+```
+make channel    # the whole channel at the typical corner, its drawn cells extracted
+make test       # the measurement tests and signoff run on every configuration, as CI runs them
+```
+
+The machine must already hold `signoff`, the SKY130 kit under `PDK_ROOT` and a Python with the
+klayout module in `PYTHON_EXE`, as the Commands section below describes. Only a last line of
+SIGNOFF PASS from `signoff` is signed off.
+
 ## Layout
 
-The bridge core (`yelmir_core`) is drawn by `layout/yelmir_core.py`, which CI runs before the
-sign-off. It is 362 um by 909 um. From the bottom up it holds the NMOS rows (the subtraction
-mirror and the amplifier's load, each as a cross-coupled quad), the amplifier's input pair as a
-cross-coupled quad, the PMOS bias row, the outer and inner arm cascodes in the column order of
-their units, and the common-centroid array of the 34 matched PMOS units with dummies at both
-ends. The 88 pF Miller capacitor lies over the cascodes on met3 and met4, and a met3 sheet over
-the unit array holds every unit source at one level. Each device group sits in a substrate-tie
-ring, and the nets run in met2 channels between the rows and on a met3 spine on the left edge,
-where the ports are labelled. The integrator stays a schematic.
+Yelmir is delivered as one hard macro, top cell `yelmir`, 402.9 um by 956.7 um (0.385 mm², the
+figure `yelmir.area_um2` of `signoff run signoff/yelmir_macro.toml`). `make layout` draws it from
+scripts and writes `build/gds/yelmir.gds` and, with Magic, `build/lef/yelmir.lef`. Neither is
+committed.
 
-![Layout of yelmir_core](doc/layout.png)
+The bridge core (`yelmir_core`, 362 um by 909 um) is drawn by `layout/yelmir_core.py`. From the
+bottom up it holds the NMOS rows (the subtraction mirror and the amplifier's load, each as a
+cross-coupled quad), the amplifier's input pair as a cross-coupled quad, the PMOS bias row, the
+outer and inner arm cascodes in the column order of their units, and the common-centroid array
+of the 34 matched PMOS units with dummies at both ends. The 88 pF Miller capacitor lies over the
+cascodes on met3 and met4, and a met3 sheet over the unit array holds every unit source at one
+level.
+
+The integrator (`yelmir_integrator`, 98.9 um by 533.9 um) is drawn by
+`layout/yelmir_integrator.py` as two leaves, `integrator_ota` and `reset_switch`, and the ten
+Cf units. The OTA's input pair, pair cascodes, output mirror, fold sources, fold cascodes and
+bleeds are each a common-centroid quad, its 30 pF load lies over the fold and bias rows, and the
+Cf array lies over its lower rows with SUM on the top plate. Both scripts share the device
+drawing in `layout/draw.py`. Each device group sits in a substrate-tie ring.
+
+The top script `layout/yelmir.py` places the integrator beside the core's lower rows, under the
+overhang of the unit array, and a channel of met2 tracks along the bottom joins VDD, VSS, EN and
+IBIAS between the two cells. All 13 pins are met3 rectangles on the bottom edge, each labelled
+over its whole area, so the LEF holds one rectangle for each.
+
+| Pin | Edge | Layer | Width (um) | Centre x, y (um) |
+|---|---|---|---|---|
+| IREF | bottom | met3 | 2 | 15.1, 0 |
+| SENSE | bottom | met3 | 2 | 29.5, 0 |
+| SENSE_K | bottom | met3 | 2 | 35.5, 0 |
+| REF | bottom | met3 | 2 | 41.5, 0 |
+| REF_K | bottom | met3 | 2 | 47.5, 0 |
+| VSS | bottom | met3 | 10 | 57.5, 0 |
+| VDD | bottom | met3 | 10 | 71.5, 0 |
+| EN | bottom | met3 | 2 | 81.5, 0 |
+| IOUT | bottom | met3 | 2 | 305.0, 0 |
+| SUM | bottom | met3 | 2 | 311.0, 0 |
+| VCM | bottom | met3 | 2 | 317.0, 0 |
+| OUT | bottom | met3 | 2 | 323.0, 0 |
+| RST | bottom | met3 | 2 | 329.0, 0 |
+
+IOUT and SUM are two pins side by side, and the chip joins them with a short wire.
+
+![Layout of the yelmir macro](doc/layout.png)
 
 The picture is made by `make plots` (`layout/plot.py`) from the GDS that `make layout` writes.
 
@@ -113,6 +160,11 @@ Runs too long for CI are recorded in `results/`, each with the command that wrot
   Every corner keeps IOUT within 0.031 % and OUT within 0.023 % of span of their lines on all
   601 points.
 
+The records of `make crossings`, `make mismatch`, `make wires` and `make margins` were made
+before the integrator was drawn, with the integrator as its schematic, and were not run again
+on the drawn integrator. The linearity bench behind the mismatch and wire records holds SUM
+with reset closed, so the integrator's layout reaches them only through SUM's level.
+
 `make margins` writes the least saturation margin of every signal-path transistor at every
 corner and both span ends to `doc/margins.rst`, on the schematic netlists.
 
@@ -134,8 +186,8 @@ stands in `signoff/pending`.
 |---|---|
 | `make channel` | Sets up the machine, the environment and the layout, then runs the whole channel at the typical corner and prints the four outputs (`out_xm020` to `out_xp040`, volts) and `line_error_pct` |
 | `make test` | Sets up the same, runs the measurement tests and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`, as CI does |
-| `make layout` | Draws the core into `build/gds/yelmir_core.gds` with `$PYTHON_EXE` |
-| `make plots` | Renders the layout to `doc/layout.png` |
+| `make layout` | Draws the core, the integrator and the macro into `build/gds/` with `$PYTHON_EXE`, and writes the LEF `build/lef/yelmir.lef` with Magic |
+| `make plots` | Renders the macro to `doc/layout.png` |
 | `make margins` | Simulates the whole channel at every corner and both span ends, and writes the least saturation margin of every signal-path transistor to `doc/margins.rst`. It fails when a run fails or a device keeps less than 50 mV |
 | `make crossings` | Runs the shortest benches at 40 crossing corners and writes `results/crossings.rst`, misses included |
 | `make mismatch` | Runs the linearity bench with 200 fixed-seed mismatch samples at tt and writes `results/mismatch.rst` |
@@ -157,10 +209,10 @@ signoff sim signoff/yelmir.toml linearity --corner tt -j 2 --samples 0
 | Folder | Contents |
 |---|---|
 | `ip/` | Hand-written SPICE subcircuits, one block a file, with `yelmir.spice` as the top level |
-| `layout/` | The core's drawing script and the script that renders it to a PNG |
+| `layout/` | The drawing scripts of the core, the integrator and the macro, their shared device drawing, the LEF script for Magic and the script that renders the layout to a PNG |
 | `benches/` | ngspice testbenches, one for each bench of `signoff/yelmir.toml`, and their shared fixture |
 | `yelmir/` | `measure.py`, the line fits, loop-gain margin, settling and noise integration used by the benches, `margins.py` behind `make margins`, `records.py` behind `make crossings`, `make mismatch` and `make wires`, `sheet.py` behind `make datasheet`, `model.py` (the channel's behavioural model), `model_bench.py` (the model bench that signoff runs), `model_records.py` behind `make model-records`, and `results_table.py` and `characteristics.py` behind `make results-table` |
-| `signoff/` | The two sign-off configurations (`yelmir.toml` for every row, `yelmir_core.toml` for the drawn core), the locked limits and the pending list |
+| `signoff/` | The four sign-off configurations (`yelmir.toml` for every row of the specification, `yelmir_core.toml` for the drawn core, `yelmir_integrator.toml` for the drawn OTA and `yelmir_macro.toml` for the whole macro with its LEF), the locked limits and the pending list |
 | `tests/` | pytest tests of the measurement code and the model, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `results/` | Records of runs too long for CI |
 | `doc/` | The datasheet with its generated results table and electrical characteristics, design review, design notes, the saturation margins that `make margins` records, the layout picture and the datasheet's plots in `doc/plots/` |
