@@ -175,6 +175,11 @@ characterized, and the block must not be operated there even briefly.
      - 5.0 V
      - MiM capacitor, not reached by any pin within the rows above
 
+Note that the supply range of the operating conditions reaches 1.98 V, 30 mV beyond the 1.95 V
+to which the kit states its 1.8 V models valid. The ff_cold corner runs at 1.98 V, so its
+figures rest on the models slightly outside their stated range, and a chip that can hold VDD
+at or below 1.95 V should do so.
+
 The block has no ESD protection of its own. Every pin that reaches a pad needs the pad's own
 clamps.
 
