@@ -341,17 +341,32 @@ class Row:
     gap: float = 1.4
     group: str = ""
     indent: object = 0.0
+    even: bool = False
 
 
 def draw_rows(canvas, devices, rows, x0):
     """Places the rows bottom up, each between a gate channel below and a drain channel above.
 
-    Rows of one group share a substrate-tie ring around them and their channels.
+    Rows of one group share a substrate-tie ring around them and their channels. Consecutive
+    even rows of a group sit at one pitch, the largest their channels need.
     """
+    pitch = {}
+    if any(row.even for row in rows):
+        bases = place_rows(Canvas("scratch"), devices, rows, x0, {})[4]
+        for index in range(1, len(rows)):
+            previous, row = rows[index - 1], rows[index]
+            if row.even and previous.even and row.group == previous.group:
+                pitch[row.group] = max(pitch.get(row.group, 0.0), bases[index] - bases[index - 1])
+    return place_rows(canvas, devices, rows, x0, pitch)[:4]
+
+
+def place_rows(canvas, devices, rows, x0, pitch):
     y = RING_SPACE
+    bases = []
     channels = []
     drawn = set()
     groups = []
+    previous = None
     for row in rows:
         if not groups or groups[-1][0] != row.group:
             if groups:
@@ -360,6 +375,10 @@ def draw_rows(canvas, devices, rows, x0):
         gate_nets = {devices[slot.device].nets[1] for slot in row.slots if devices[slot.device].kind.startswith(("pfet", "nfet"))}
         gate_height = channel_height(gate_nets) + 2.0
         base = y + gate_height
+        if row.even and previous and previous.even and previous.group == row.group and row.group in pitch:
+            base = snap(bases[-1] + pitch[row.group])
+        bases.append(base)
+        previous = row
         x = x0 + (row.indent if row.indent != "half" else piece_width(devices, row.slots[0]) / 2)
         placed = []
         well = None
@@ -390,7 +409,7 @@ def draw_rows(canvas, devices, rows, x0):
         groups[-1][2] = y
         groups[-1][3] = max(groups[-1][3], x)
     rings = {name: (x0 - RING_SPACE, low, right + RING_SPACE, high + RING_SPACE) for name, low, high, right in groups}
-    return channels, drawn, y + RING_SPACE, rings
+    return channels, drawn, y + RING_SPACE, rings, bases
 
 
 def piece_width(devices, slot):

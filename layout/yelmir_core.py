@@ -21,6 +21,12 @@ LOW_LABELS = {"iref"}
 MIM_GROUP = "cascodes"
 PLANE_GROUP = "units"
 
+# Unit array, point-symmetric about its centre so that every group's centroid sits there.
+# The two copies and the two bias units take the middle of the centre row, which is one
+# unit longer than the others and centred on them.
+PATTERN = ["IERIERIERIE", "RIERbernREIR", "EIREIREIREI"]
+SINGLES = {"e": "xexc.xexcdiv", "r": "xcopy.xrefdiv", "b": "xbias.xib", "n": "xbias.xnrefp"}
+
 
 def read_core():
     bodies = read_subcircuits([ROOT / "ip" / f"{name}.spice" for name in SCHEMATIC])
@@ -42,13 +48,8 @@ def floorplan(devices):
     cascode.update({"xexc.xexcdiv": "xexc.xexcdivc", "xcopy.xrefdiv": "xcopy.xrefdivc", "xbias.xib": "xbias.xibsw"})
     outer = {name: name.replace("xexc.xexc", "xexc.xexco").replace("xcopy.xref", "xcopy.xrefo") for name in exc + ref}
 
-    # Unit array, point-symmetric about its centre so that every group's centroid sits there.
-    # The two copies and the two bias units take the middle of the centre row, which is one
-    # unit longer than the others and centred on them.
-    pattern = ["IERIERIERIE", "RIERbernREIR", "EIREIREIREI"]
     pools = {"I": iter(inp), "E": iter(exc), "R": iter(ref)}
-    singles = {"e": "xexc.xexcdiv", "r": "xcopy.xrefdiv", "b": "xbias.xib", "n": "xbias.xnrefp"}
-    array = [[singles[key] if key in singles else next(pools[key]) for key in line] for line in pattern]
+    array = [[SINGLES[key] if key in SINGLES else next(pools[key]) for key in line] for line in PATTERN]
     order = sorted(((index + (0.0 if len(line) == 12 else 0.5), depth, name) for depth, line in enumerate(array)
                     for index, name in enumerate(line)))
     cascodes = [cascode[name] for _, _, name in order if name in cascode]
@@ -79,6 +80,7 @@ def floorplan(devices):
         if len(line) == 12:
             names += ["xcopy.xdivtp", "xcopy.xdivoff", "xcopy.xdivtn"]
         unit = row(names, 50, "units")
+        unit.even = True
         if len(line) == 11:
             unit.indent = "half"
         rows.append(unit)
