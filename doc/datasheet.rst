@@ -51,7 +51,7 @@ tt in the results table's run). OUT is sampled at the end of the low half of RST
 .. figure:: layout.png
    :width: 50 %
 
-   The macro, 402.9 um by 956.7 um. The core is on the left, with its NMOS rows at the bottom,
+   The macro, 402.9 um by 963.3 um. The core is on the left, with its NMOS rows at the bottom,
    the PMOS bias row, the arm cascodes under the 88 pF Miller capacitor and the common-centroid
    array of the 34 matched PMOS units at the top. The integrator stands to the right of the
    core's lower rows, and the pins lie along the bottom edge (``make plots``).
@@ -444,8 +444,8 @@ ripple is the ``psrr`` bench.
 Layout and pins
 ---------------
 
-Yelmir is delivered as one hard macro, top cell ``yelmir``, 402.9 um wide and 956.7 um tall
-(0.385 mm², the figure ``yelmir.area_um2`` of ``signoff run signoff/yelmir_macro.toml``).
+Yelmir is delivered as one hard macro, top cell ``yelmir``, 402.9 um wide and 963.3 um tall
+(0.388 mm², the figure ``yelmir.area_um2`` of ``signoff run signoff/yelmir_macro.toml``).
 The core takes the left side. The integrator stands beside the core's lower rows, under the
 overhang of the matched unit array, with its bottom level with the core's. Below both cells a
 48 um channel of met2 tracks joins VDD, VSS, EN and IBIAS between them and brings every port to

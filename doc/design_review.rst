@@ -204,9 +204,10 @@ column names what covers it now.
    * - The matched unit array's rows are unevenly spaced, and Mexc/10 and Mref/10 sit 20.6 um
        apart, half a pitch either side of the centre
      - minor
-     - Even row pitch and the two copies side by side at the centre, when the core is next
-       drawn
-     - ``offset`` over mismatch and the layout picture
+     - The unit rows now sit at one pitch, so every group's centroid lies on the array's centre
+       in y. The two copies stay single units side by side at the centre, since halves would
+       no longer equal the arm units
+     - ``offset`` over mismatch, ``layout/centroids.py`` and the layout picture
    * - The model's channel check mostly repeated its own fit, since the integrator was fitted
        on the channel at x = 0 plus an ideal test current at the same sample instant
      - minor

@@ -50,18 +50,18 @@ SIGNOFF PASS from `signoff` is signed off.
 
 ## Layout
 
-Yelmir is delivered as one hard macro, top cell `yelmir`, 402.9 um by 956.7 um (0.385 mm², the
+Yelmir is delivered as one hard macro, top cell `yelmir`, 402.9 um by 963.3 um (0.388 mm², the
 figure `yelmir.area_um2` of `signoff run signoff/yelmir_macro.toml`). `make layout` draws it from
 scripts and writes `build/gds/yelmir.gds` and, with Magic, `build/lef/yelmir.lef`. Neither is
 committed.
 
-The bridge core (`yelmir_core`, 362 um by 909 um) is drawn by `layout/yelmir_core.py`. From the
+The bridge core (`yelmir_core`, 362 um by 915 um) is drawn by `layout/yelmir_core.py`. From the
 bottom up it holds the NMOS rows (the subtraction mirror and the amplifier's load, each as a
 cross-coupled quad), the amplifier's input pair as a cross-coupled quad, the PMOS bias row, the
 outer and inner arm cascodes in the column order of their units, and the common-centroid array
-of the 34 matched PMOS units with dummies at both ends. The 88 pF Miller capacitor lies over the
-cascodes on met3 and met4, and a met3 sheet over the unit array holds every unit source at one
-level.
+of the 34 matched PMOS units in three rows at one pitch, with dummies at both ends. The 88 pF
+Miller capacitor lies over the cascodes on met3 and met4, and a met3 sheet over the unit array
+holds every unit source at one level.
 
 The integrator (`yelmir_integrator`, 98.9 um by 533.9 um) is drawn by
 `layout/yelmir_integrator.py` as two leaves, `integrator_ota` and `reset_switch`, and the ten
