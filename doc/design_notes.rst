@@ -302,6 +302,22 @@ Wire resistance in the matched array
    nonlinearity, -0.00046 offset and 0.14 % gain error, against 0.0162 %, -0.00014 and
    0.15 % with capacitance only. ``make wires`` repeats it at three corners.
 
+Unit rows at uneven pitch
+   Each channel is as tall as the nets it carries, and the middle row of the unit array carries
+   eight more above it than the outer rows (the copies' drains, their gate and switch nets and
+   the bias). So the middle row sat 3.3 um below the mid-point of the outer rows, and every
+   group's centroid came out low, by 0.66 um for the input and excitation groups (4-2-4 over
+   the rows) and by 1.32 um for the reference group (3-4-3). Rows marked even now sit at one
+   pitch, the largest that their channels need (81.58 um), which makes the core 6.6 um taller.
+   ``$PYTHON_EXE layout/centroids.py`` measures every group on the gates of the GDS and now
+   reads 0.000 um in y for each.
+
+   The two copies were left as single units side by side in the middle of the centre row,
+   10.28 um either side of the centre in x. A common centroid would need each split into two
+   half-width devices, whose edges no longer match the arm units', and so trades a gradient
+   term for a fixed ratio error. By hand, a current gradient would have to reach about 10 % per
+   mm before the 20.56 um spacing added as much as one copy's random ratio error (sigma 0.0022).
+
 Model
 -----
 
