@@ -58,6 +58,7 @@ def test_psrr_post_prints_the_worst_span_end(tmp_path, capsys):
     assert float(printed["psrr_x_per_v_1khz"]) == pytest.approx(0.2, rel=1e-5)
     assert float(printed["psrr_db_1khz"]) == pytest.approx(20 * math.log10(0.2), abs=1e-4)
     assert float(printed["psrr_x_per_v_1mhz"]) == pytest.approx(200.0, rel=1e-5)
+    assert float(printed["psrr_x_per_v_100khz"]) == pytest.approx(20.0, rel=1e-5)
 
 
 def test_psrr_post_fails_on_a_missing_or_garbled_run(tmp_path, capsys):
@@ -137,11 +138,3 @@ def test_span_and_mid_scale_of_the_channel_levels():
     span, middle = sheet.span_and_middle([1.17, 0.90, 0.64, 0.38])
     assert span == pytest.approx(0.79)
     assert middle == pytest.approx(0.775)
-
-
-def test_psrr_post_prints_100_khz_too(tmp_path, capsys):
-    frequency = np.logspace(2, 7, 101)
-    write_psrr(tmp_path, {"xm020": 1j * 1e-9 * frequency, "xp040": 2j * 1e-9 * frequency}, frequency)
-    assert sheet.main(["psrr", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["psrr_x_per_v_100khz"]) == pytest.approx(20.0, rel=1e-5)
