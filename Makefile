@@ -117,7 +117,7 @@ signoff: env layout
 	    status=$${PIPESTATUS[0]}; \
 	    [ $$status -eq 0 ] || failed=1; \
 	done; \
-	echo "pending items (signoff/pending):"; cat signoff/pending; \
+	echo "pending items (signoff/pending):"; if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi; \
 	exit $$failed
 
 test: pytest signoff
