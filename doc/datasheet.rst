@@ -226,7 +226,7 @@ input diode keeps drawing current from the chip's reference.
 Transfer
 --------
 
-At the end of an integration OUT is, to within 0.034 % of span at every corner (the model row
+At the end of an integration OUT is, to within 0.035 % of span at every corner (the model row
 below),
 
 ::
@@ -236,15 +236,20 @@ below),
 
 with Vreset the OTA's level with reset closed, Vopen the step of the switch's charge when reset
 opens, T = 1.9985 us, Cf the integration capacitance, Csum SUM's own capacitance, and dVsum how
-far SUM moves between the reset and the sample, about 1.03 mV per uA at the typical corner.
+far SUM moves between the reset and the sample, about 1.08 mV per uA at the typical corner.
 The model bench fits the core's terms on the core alone with reset closed, and the
 integrator's on the integrator alone, driven by an ideal current into SUM with integrations of
 1 and 3 us. The channel's 2 us integration is then a prediction, so the model row checks the
 model's form and not only its fit. ``results/model_parameters.rst`` lists every parameter at
 the five corners, as the model bench fitted them in a ``make model-records`` run. At the
-typical corner G is 10.012 uA, I0 is -1.6 nA, Cf is 15.00 pF and Vopen is 3.66 mV, so the span
-at OUT is 791.7 mV. Cf follows the MIM corner, and the span runs from 703 mV (capacitors high)
-to 903 mV (capacitors low). A system that calibrates gain and offset at the two ends of the
+typical corner G is 10.012 uA, I0 is -1.6 nA, Cf is 15.01 pF and Vopen is 3.93 mV, so the span
+at OUT is 790.9 mV. Cf follows the MIM corner, and the span runs from 702 mV (capacitors high)
+to 902 mV (capacitors low). On the whole macro as Magic extracts it, the span at tt is 757 mV
+(OUT from 1.156 to 0.399 V, channel bench of ``signoff run signoff/yelmir_macro.toml``),
+because the extraction counts the Cf array's met4 sheet over its met3 bottom plate as 0.67 pF
+across Cf, although the capm plate lies between them (design notes, integrator layout). The
+macro's row judges the line through the four outputs, not the span, and a calibrated system
+sees only the gain. A system that calibrates gain and offset at the two ends of the
 span reads x back at 0 and +0.2 to within 0.03 % of the span of x at every corner
 (``results/model_calibration.rst``, on the model and on the transistors).
 
@@ -307,8 +312,8 @@ opens. OUT is sampled, so noise above the 250 kHz clock folds into the sample, a
 peak near 0.63 MHz. At ss_hot and x = +0.4 the three parts are 159, 29 and 30 uV against a
 span of 704 mV, 72.63 dB (``signoff run signoff/yelmir.toml``, the results table's run). The
 specification's own noise row keeps its band of 10 Hz to 250 kHz, where the core alone gives
-73.97 dB. The model counts the core over that band too, and gives 141.5, 28.7 and 30.6 uV
-there, 73.57 dB (``results/model_noise.rst``).
+73.97 dB. The model counts the core over that band too, and gives 141.4, 28.3 and 30.3 uV
+there, 73.58 dB (``results/model_noise.rst``).
 
 We define the dynamic range as the span at OUT over the rms noise of the mean of N = 16
 consecutive conversions, 64 us of data at 15.6 kS/s, counting the 1/f terms from 10 Hz and the
@@ -316,15 +321,15 @@ white terms over their whole band. White noise falls by 3 dB with each doubling 
 1/f noise of the core's current, with a corner near 1 kHz, does not fall once the averaging's
 band reaches that corner. At the typical corner a doubling of N gains 2.8 dB from N = 1, 2.1 dB
 from N = 8 and only 1.1 dB from N = 64, so the doubling to N = 16 is the last that still gains
-2 dB. The model gives 83.16 dB at ss_hot and ff_hot and up to 84.19 dB at the cold corners,
+2 dB. The model gives 83.17 dB at ss_hot and ff_hot and up to 84.19 dB at the cold corners,
 above the stretch row's 80 dB.
 
 The 1/f integral starts at 10 Hz, the lower edge of the specification's noise band. Noise
 slower than that moves many consecutive readings together, so we count it as drift, which the
 system's calibration against the reference resistor and a known point takes out along with the
 offset. A system that calibrates less often sees more of it. With the 1/f terms counted from
-1 Hz the dynamic range at N = 16 falls to 82.29 to 82.82 dB over the corners, and from 0.1 Hz
-to 81.17 to 81.33 dB. Every dynamic range figure in this section comes from the
+1 Hz the dynamic range at N = 16 falls to 82.30 to 82.82 dB over the corners, and from 0.1 Hz
+to 81.17 to 81.34 dB. Every dynamic range figure in this section comes from the
 ``make model-records`` run in ``results/model_noise.rst``.
 
 Application information
@@ -356,7 +361,7 @@ conversion within its own noise (about 0.00013 in x at tt), so VDD should come f
 regulator of its own. Ripple at 500 kHz and its multiples is removed by the 2 us integration,
 but ripple locked to the 250 kHz clock stays in OUT.
 
-When EN rises the block draws an inrush from VDD of 5.8 mA peak at tt, about 4 ns wide, and
+When EN rises the block draws an inrush from VDD of 5.4 mA peak at tt, about 4 ns wide, and
 27 pC above the EN-low current in the first 20 ns (startup bench at tt, x = +0.4,
 ``make datasheet``). The peak reaches 7.7 mA at ff_cold (the inrush row of the electrical
 characteristics). The VDD decoupling next to the block must supply it. A 1 nF capacitor, for
@@ -383,7 +388,7 @@ with the low MIM corner it reaches 0.306 to 1.202 V (``channel_hot_cap_low`` row
 window.
 
 OUT's level moves with VDD through the charge that the reset switch injects when it opens. From
-1.62 to 1.98 V at tt it moves by +4.3 mV/V at x = -0.2 to +8.5 mV/V at x = +0.4
+1.62 to 1.98 V at tt it moves by +4.4 mV/V at x = -0.2 to +8.5 mV/V at x = +0.4
 (``channel`` bench, ``make datasheet``), which a system that calibrates at one supply sees as an
 offset and gain change.
 
@@ -402,8 +407,8 @@ Temperature
 The core's gain and offset hardly move with die temperature, but the channel's span at OUT
 follows the integrator, through the charge that SUM's step takes from the integral, and its
 mid-scale level follows the reset level and the switch's charge. A system that calibrates once
-sees both. At tt the span falls from 792.6 mV at -40 C to 789.4 mV at 125 C, 0.4 %, and the
-mid-scale level rises from 0.7716 to 0.7725 V (``channel`` bench at -40, 27, 85 and 125 C,
+sees both. At tt the span falls from 791.9 mV at -40 C to 788.6 mV at 125 C, 0.4 %, and the
+mid-scale level rises from 0.7720 to 0.7729 V (``channel`` bench at -40, 27, 85 and 125 C,
 ``make datasheet``), while the core's gain error stays within +0.148 to +0.154 % and its offset
 within -0.00029 to -0.00002 (``linearity`` bench at five temperatures). The span's drift is
 about 25 ppm/K, so a transmitter that needs better than that over temperature calibrates the
@@ -428,14 +433,14 @@ ripple is the ``psrr`` bench.
    * - Case
      - Behaviour
    * - Sensor open (1 GOhm)
-     - SENSE rises and REF follows it. IOUT reaches 35.1 uA with reset closed, OUT clips at the
+     - SENSE rises and REF follows it. IOUT reaches 36.9 uA with reset closed, OUT clips at the
        low rail, and the supply carries 0.82 mA
    * - Sensor shorted (1 mOhm)
      - REF falls to 0 V and Mref turns off, so IOUT is -10.0 uA, OUT clips at 1.78 V, and the
        supply carries 0.56 mA
    * - x beyond the span
      - IOUT stays within 1 % of span of its line from x = -0.9, the sweep's end, to +1.69, and
-       clips at 35 uA above about x = +2.2 (``sensor_faults`` sweep). OUT covers 0.27 to
+       clips at 36.6 uA above about x = +2.2 (``sensor_faults`` sweep). OUT covers 0.27 to
        1.23 V, which at the typical corner is x from -0.25 to +0.48, worked out from the
        model's tt parameters in ``results/model_parameters.rst``. Beyond that OUT clips, at
        1.56 V for x = -0.5 and at the low rail for x = +1.0, and it starts again from VCM at
