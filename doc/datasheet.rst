@@ -261,11 +261,12 @@ Results
 The Netlist column gives what each row ran on. A drawn cell is Magic's extraction of its
 layout with capacitance only, and any other cell is its schematic.
 
-Each configuration's planted faults are caught by its own ``signoff run``. In the run above a
-Miller capacitor wired past its nulling resistor fails the phase margin row (20.1 deg at
-ss_cold), and a Mref/10 copy drawn 1 um short fails the gain error row (6.4 % at 3 sigma). A
-Miller capacitor drawn with its plates exchanged fails LVS in a ``signoff run`` of
-``signoff/yelmir_core.toml``, which the run above did not include.
+Each configuration's planted faults are caught by its own ``signoff run``, all in the run
+above. A Miller capacitor wired past its nulling resistor fails the phase margin row (20.1 deg
+at ss_cold), and a Mref/10 copy drawn 1 um short fails the gain error row (6.3 % at 3 sigma),
+both in ``signoff/yelmir.toml``. A Miller capacitor drawn with its plates exchanged fails LVS in
+``signoff/yelmir_core.toml``, and the OTA's 30 pF load strapped with its plates exchanged, which
+shorts OUT to VSS, fails LVS in ``signoff/yelmir_integrator.toml``.
 
 Main curves
 -----------
@@ -309,8 +310,8 @@ three parts: the core's current noise weighted by the integration's sinc and ref
 the integrator's own noise while the integration runs, and the noise held on OUT when reset
 opens. OUT is sampled, so noise above the 250 kHz clock folds into the sample, and the
 ``output_noise`` row counts the core's part from 10 Hz to 30 MHz, past the equipotential loop's
-peak near 0.63 MHz. At ss_hot and x = +0.4 the three parts are 159, 29 and 30 uV against a
-span of 704 mV, 72.63 dB (``signoff run signoff/yelmir.toml``, the results table's run). The
+peak near 0.63 MHz. At ss_hot and x = +0.4 the three parts are 159, 28 and 30 uV against a
+span of 703 mV, 72.64 dB (``signoff run signoff/yelmir.toml``, the results table's run). The
 specification's own noise row keeps its band of 10 Hz to 250 kHz, where the core alone gives
 73.97 dB. The model counts the core over that band too, and gives 141.4, 28.3 and 30.3 uV
 there, 73.58 dB (``results/model_noise.rst``).
@@ -382,8 +383,8 @@ fixed against RST's rising edge. A shift in it is a gain error, and its jitter a
 0.27 mV rms per ns rms.
 
 The ADC must accept 0.27 to 1.23 V, the integrator's output range. At the typical corner OUT
-ends at 0.376 V for x = +0.4 and 1.168 V for x = -0.2 (channel row at tt). At 125 C and 1.62 V
-with the low MIM corner it reaches 0.306 to 1.202 V (``channel_hot_cap_low`` row), outside the
+ends at 0.377 V for x = +0.4 and 1.168 V for x = -0.2 (channel row at tt). At 125 C and 1.62 V
+with the low MIM corner it reaches 0.307 to 1.202 V (``channel_hot_cap_low`` row), outside the
 0.37 to 1.17 V that the typical corner suggests, so the ADC's range must be set by the wider
 window.
 
