@@ -357,6 +357,12 @@ Core noise sweep short of its band
    so its last point fell at 28.1 MHz and the post script refused the run as short of the
    30 MHz band. The sweep now ends at 50 MHz, which lands on a point.
 
+Integrator netlist missing from a deck
+   Once signoff/yelmir.toml listed the integrator's leaves instead of yelmir_integrator, the
+   output_noise deck, which still included only ip/yelmir.spice, stopped with an unknown
+   subcircuit yelmir_integrator. Every deck that includes ip/yelmir.spice now includes
+   ip/yelmir_integrator.spice as well, and signoff swaps in the extracted leaves below it.
+
 Transmission gates read as inverters
    The margins script first took any PMOS and NMOS with a common gate on EN and a common drain
    for an inverter. A pass switch with its pull-up matched that, so VCPC and VCN counted as
