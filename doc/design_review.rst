@@ -187,7 +187,7 @@ column names what covers it now.
      - ``output_noise``
    * - OUT's level moves with the supply through the reset switch's charge, 4 to 8 mV/V
      - minor
-     - Stated in the datasheet. The channel run against supply gives +4.3 mV/V at x = -0.2 to
+     - Stated in the datasheet. The channel run against supply gives +4.4 mV/V at x = -0.2 to
        +8.5 mV/V at x = +0.4 at tt
      - the datasheet's run of the channel against supply
    * - EN rising draws an inrush of about 8 mA for 3 ns

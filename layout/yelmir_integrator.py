@@ -78,7 +78,7 @@ def leaf(name, files, floorplan, ports):
 
 
 def hang_load(block, load):
-    """The load array hung from the top ring, three units across, with its plates strapped to their columns."""
+    """The load array hung from the top ring, two units across, with its plates strapped to their columns."""
     canvas, columns = block.canvas, block.columns
     top_net, bottom_net = plates(load)
     rows = -(-int(load.params["m"]) // LOAD_ACROSS)

@@ -29,8 +29,9 @@ Bridge using CMOS Transistors", section IV, built with cascoded mirrors.
 At the end of each integration OUT falls from 1.17 V at x = −0.2 to 0.38 V at x = +0.4 at the
 typical corner, a span of 791 mV that follows the MIM corner from 702 to 902 mV (the model
 bench's channel runs at the five corners, `make model-records`). On the whole extracted macro
-the span at tt is 757 mV, since Magic counts the Cf array's met4 sheet over its met3 plate
-(design notes, integrator layout). The datasheet,
+the span at tt is 757 mV (channel bench of `signoff run signoff/yelmir_macro.toml`), since
+Magic counts the Cf array's met4 sheet over its met3 plate (design notes, section Integrator
+layout). The datasheet,
 `doc/datasheet.rst`, describes the block as a user sees it: its pins, operating conditions, the
 timing of RST and EN, the transfer and its model, the results at every corner, the main curves,
 the noise and dynamic range, and its behaviour with a broken sensor, beyond the span and with
