@@ -148,8 +148,9 @@ def conversion_noise(parameters, band=NOISE_BAND, top=OUTPUT_NOISE_TOP):
 
     The core's current is weighted by the integration's sinc over the specification's band and
     referred to OUT by the transimpedance. The output_noise row counts the core to 30 MHz, where
-    the fitted density misses the loop's peak, so the model's core part is the lower one. The integrator's own noise is its density at OUT with reset closed,
-    held when reset opens, plus its density with reset open from OPEN_NOISE_LOW, each to top.
+    the fitted density misses the loop's peak, so the model's core part is the lower one. The
+    integrator's own noise is its density at OUT with reset closed, held when reset opens, plus
+    its density with reset open from OPEN_NOISE_LOW, each to top.
     """
     zout = transimpedance(parameters)
     core = parameters["core_noise"]
