@@ -1,6 +1,6 @@
 * Yelmir core bias
 
-.subckt yelmir_core_bias VDD VSS IREF EN ENB VCPI VCPC VCPR VCPRC VCP2 VCN AMPBIAS IBIAS
+.subckt yelmir_core_bias VDD VSS IREF EN ENB VCPI VCPC VCPR VCP2 VCN AMPBIAS IBIAS nb
 
 * enable inverter
 Xinvp ENB EN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives switch gates only
@@ -33,9 +33,6 @@ Xcpsink VCP2 nb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58
 Xcpn VCPC EN VCPI VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, filters the VCPI kick
 Xcpp VCPC ENB VCPI VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xcpn
 Xcpoff VCPC EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ standard Vt, leaks under 1 nA hot
-Xcprn VCPRC EN VCPR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xcpn
-Xcprp VCPRC ENB VCPR VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as Xcpp
-Xcproff VCPRC EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xcpoff
 
 * NMOS cascode gate
 Xcnsrc vcnb IREF VDD VDD sky130_fd_pr__pfet_01v8_lvt w=25 l=17.6 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ half unit, 5 uA
