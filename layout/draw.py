@@ -599,8 +599,11 @@ class Block:
     columns: dict
 
 
-def draw_block(name, devices, rows, ports, capacitor_group=None, low_labels=(), floor=None):
-    """Rows, channels, met3 columns on a spine left of the rows, rings, and MIM arrays over a group."""
+def draw_block(name, devices, rows, ports, capacitor_group=None, low_labels=(), floor=None, capacitor_right=None):
+    """Rows, channels, met3 columns on a spine left of the rows, rings, and MIM arrays over a group.
+
+    With capacitor_right, an array may run past its group's ring up to that x.
+    """
     schematic = set(devices)
     capacitors = merge_capacitors(devices)
     port_nets = {port.lower() for port in ports}
@@ -634,7 +637,7 @@ def draw_block(name, devices, rows, ports, capacitor_group=None, low_labels=(), 
         top_net, bottom_net = plates(capacitor)
         x1, y1, x2, y2 = rings[capacitor_group]
         pitch = capacitor.params["w"] + 0.84
-        across = min(int(capacitor.params.get("m", 1)), int((x2 - 3.0) / pitch))
+        across = min(int(capacitor.params.get("m", 1)), int(((capacitor_right or x2) - 3.0) / pitch))
         tall = 0.4 + -(-int(capacitor.params.get("m", 1)) // across) * pitch - 0.84
         width, tall = draw_mim(canvas, capacitor, 1.5, (y1 + y2 - tall) / 2, across)
         y = (y1 + y2) / 2

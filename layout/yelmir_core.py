@@ -57,17 +57,25 @@ def floorplan(devices):
     half = (len(cascodes) + 1) // 2
 
     rows = [
-        row(["xcopy.xsin1", "xcopy.xsout1", "xamp.xn3a", "xamp.xn4a", "xcopy.xsinc", "xcopy.xsoutc", "xcopy.xsoff",
-             "xexc.xexcen", "xcopy.xrefen", "xcopy.xtien", "xamp.xnen"], 44, "nmos", 0.6),
-        row(["xcopy.xsout2", "xcopy.xsin2", "xamp.xn4b", "xamp.xn3b", "xamp.xn5"], 44, "nmos", 0.6),
+        # The fold sinks and the fold cascodes are common-centroid quads over the first two rows,
+        # beside the subtraction mirror's segments.
+        row(["xcopy.xsin1", "xcopy.xsout1", "xamp.xns1a", "xamp.xns2a", "xamp.xnc1a", "xamp.xnc2a", "xcopy.xsinc",
+             "xcopy.xsoutc", "xcopy.xsoff", "xexc.xexcen", "xcopy.xrefen", "xcopy.xtien", "xamp.xnbc", "xamp.xnbp",
+             "xamp.xg5n", "xamp.xg5off", "xamp.xpdn", "xamp.xnpr", "xamp.xnprsw"], 44, "nmos", 0.6),
+        row(["xcopy.xsout2", "xcopy.xsin2", "xamp.xns2b", "xamp.xns1b", "xamp.xnc2b", "xamp.xnc1b", "xamp.xn5",
+             "xcopy.xra1", "xcopy.xra2", "xcopy.xrt", "xcopy.xrb1", "xcopy.xrb2", "xcopy.xrn1", "xcopy.xrn2",
+             "xcopy.xrpn"], 44, "nmos", 0.6),
         row(["xbias.xnref", "xbias.xcpsink", "xbias.xab", "xbias.xabsw", "xbias.xcnrep", "xbias.xcntop1", "xbias.xcntop2",
-             "xbias.xcnn", "xbias.xcnoff", "xbias.xcpn", "xbias.xcprn", "xbias.xinvn", "xbias.xcpres", "xbias.xcptap",
-             "xamp.xrz"], 44, "nmos", 0.6),
-        row(["xamp.xp1a", "xamp.xp2a"], 44, "pair"),
-        row(["xamp.xp2b", "xamp.xp1b"], 44, "pair"),
-        row(["xamp.xpb", "xamp.xpt", "xamp.xp6", "xamp.xpen", "xbias.xinvp", "xbias.xcpp", "xbias.xcpoff", "xbias.xcprp",
-             "xbias.xcproff", "xbias.xcnp", "xcopy.xtiep", "xbias.xcnsrc", "xbias.xcptop",
-             "xbias.xcprep"], 44, "bias"),
+             "xbias.xcnn", "xbias.xcnoff", "xbias.xcpn", "xbias.xinvn", "xbias.xcpres", "xbias.xcptap",
+             "xamp.xrz", "xamp.xrbc"], 44, "nmos", 0.6),
+        # the input pair, and beside it the PMOS mirror load and its cascodes, each a
+        # common-centroid quad over the two rows
+        row(["xamp.xp1a", "xamp.xp2a", "xamp.xpl1a", "xamp.xpl2a", "xamp.xpc1a", "xamp.xpc2a"], 44, "pair"),
+        row(["xamp.xp2b", "xamp.xp1b", "xamp.xpl2b", "xamp.xpl1b", "xamp.xpc2b", "xamp.xpc1b"], 44, "pair"),
+        row(["xamp.xpb", "xamp.xpt", "xamp.xpen", "xbias.xinvp", "xbias.xcpp", "xbias.xcpoff", "xbias.xcnp", "xcopy.xtiep",
+             "xbias.xcnsrc", "xbias.xcptop", "xbias.xcprep", "xamp.xpbc", "xamp.xpbp", "xamp.xg5p", "xamp.xprs", "xamp.xpri",
+             "xamp.xpd", "xamp.xpdp", "xamp.xpdoff", "xcopy.xrd1", "xcopy.xrd2", "xcopy.xrm1", "xcopy.xrm2", "xcopy.xrc",
+             "xcopy.xrpp"], 44, "bias"),
         row(outers, 88, "cascodes"),
         row(cascodes[:half], 88, "cascodes"),
         row(cascodes[half:], 88, "cascodes"),
@@ -90,7 +98,10 @@ def floorplan(devices):
 def build(out=None):
     draw.WIDE.update(WIDE)
     devices = read_core()
-    block = draw_block("yelmir_core", devices, floorplan(devices), PORTS, MIM_GROUP, LOW_LABELS)
+    # The first stage's capacitor runs over the arm cascodes out to the unit array's width.
+    rows = floorplan(devices)
+    scratch = draw_block("yelmir_core", devices, rows, PORTS)
+    block = draw_block("yelmir_core", devices, rows, PORTS, MIM_GROUP, LOW_LABELS, capacitor_right=scratch.rings[PLANE_GROUP][2])
 
     # VDD plane over the unit array
     # The sources of the matched units draw their current along the VDD tracks, and the drop
