@@ -25,13 +25,16 @@ LEAST_MARGIN_MV = 50.0
 VECTORS_PER_FILE = 20
 
 # Switches and their drivers are every device whose gate is on EN, RST or an inverted copy of
-# them. Bias generators only set lines that bias other devices, so they are left out too. A
-# device not named here is judged, so a renamed bias device shows up rather than hides.
+# them. Bias generators only set lines that bias other devices, so they are left out too: the
+# amplifier's bias and start-up replica, and the amplifier that sets the Mref/10 cascode gate
+# with its capacitor. A device not named here is judged, so a renamed bias device shows up
+# rather than hides.
 LOGIC_PINS = ("en", "rst")
 SUPPLY, GROUND = "vdd", "vss"
 BIAS_ONLY = {
     "yelmir_core_bias": "every device",
-    "yelmir_equipotential_amp": {"xpb"},
+    "yelmir_equipotential_amp": {"xpb", "xpbc", "xnbc", "xnbp", "xpbp", "xpri", "xnpr"},
+    "yelmir_copy_mirrors": {"xra1", "xra2", "xrt", "xrb1", "xrb2", "xrd1", "xrd2", "xrm1", "xrm2", "xrn1", "xrn2", "xrc"},
     "yelmir_ota": {"xmb0", "xmb1", "xmb2", "xmb3", "xmpr", "xmprc", "xmpcb", "xmpn", "xmpnc",
                        "xmncb", "xmpbr", "xmps", "xmns"},
 }
