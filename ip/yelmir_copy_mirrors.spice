@@ -80,9 +80,9 @@ Xdivoff grefdiv EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 * slewing from one end to the other, so each mirror carries a small bleed current.
 XRA1 RD1 dref RT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, 1.1 mV sigma
 XRA2 RD2 drefdiv RT VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XRA1
-XRT RT EXC10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.4 l=20 ad=0.7 as=0.7 pd=5.58 ps=5.58 $ a fifth of a subtraction segment, 2 uA, off while EN is low
-XRB1 RD1 EXC10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps each mirror alive when the pair switches over
-XRB2 RD2 EXC10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XRB1, the two bleeds cancel at the output
+XRT RT EXC10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=10 ad=0.35 as=0.35 pd=2.78 ps=2.78 $ 2 uA, off while EN is low
+XRB1 RD1 EXC10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps each mirror alive when the pair switches over
+XRB2 RD2 EXC10 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XRB1, the two bleeds cancel at the output
 XRD1 RD1 RD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long, for equal mirror ratios
 XRD2 RD2 RD2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XRD1
 XRM1 VCPRC RD1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XRD1

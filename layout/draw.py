@@ -602,7 +602,8 @@ class Block:
 def draw_block(name, devices, rows, ports, capacitor_group=None, low_labels=(), floor=None, capacitor_right=None):
     """Rows, channels, met3 columns on a spine left of the rows, rings, and MIM arrays over a group.
 
-    With capacitor_right, an array may run past its group's ring up to that x.
+    capacitor_group may name several groups, and the arrays then lie over the rings around all of
+    them. With capacitor_right, an array may run past the ring up to that x.
     """
     schematic = set(devices)
     capacitors = merge_capacitors(devices)
@@ -635,7 +636,9 @@ def draw_block(name, devices, rows, ports, capacitor_group=None, low_labels=(), 
     extra = {}
     for capacitor in capacitors if capacitor_group else []:
         top_net, bottom_net = plates(capacitor)
-        x1, y1, x2, y2 = rings[capacitor_group]
+        groups = [capacitor_group] if isinstance(capacitor_group, str) else capacitor_group
+        x1, y1 = min(rings[group][0] for group in groups), min(rings[group][1] for group in groups)
+        x2, y2 = max(rings[group][2] for group in groups), max(rings[group][3] for group in groups)
         pitch = capacitor.params["w"] + 0.84
         across = min(int(capacitor.params.get("m", 1)), int(((capacitor_right or x2) - 3.0) / pitch))
         tall = 0.4 + -(-int(capacitor.params.get("m", 1)) // across) * pitch - 0.84

@@ -18,7 +18,7 @@ WIDE = {"vdd": 3.0, "vss": 3.0, "xexc.din": 3.0, "xexc.dexc": 3.0, "xcopy.dref":
 # The input diode's current enters IREF at the bottom and leaves at the input cascodes, below
 # the unit array, so none of it flows past the gate taps of the units.
 LOW_LABELS = {"iref"}
-MIM_GROUP = "cascodes"
+MIM_GROUP = ("nmos", "pair", "bias")
 PLANE_GROUP = "units"
 
 # Unit array, point-symmetric about its centre so that every group's centroid sits there.
@@ -66,14 +66,15 @@ def floorplan(devices):
              "xcopy.xra1", "xcopy.xra2", "xcopy.xrt", "xcopy.xrb1", "xcopy.xrb2", "xcopy.xrn1", "xcopy.xrn2",
              "xcopy.xrpn"], 44, "nmos", 0.6),
         row(["xbias.xnref", "xbias.xcpsink", "xbias.xab", "xbias.xabsw", "xbias.xcnrep", "xbias.xcntop1", "xbias.xcntop2",
-             "xbias.xcnn", "xbias.xcnoff", "xbias.xcpn", "xbias.xinvn", "xbias.xcpres", "xbias.xcptap",
-             "xamp.xrz", "xamp.xrbc"], 44, "nmos", 0.6),
-        # the input pair, and beside it the PMOS mirror load and its cascodes, each a
-        # common-centroid quad over the two rows
-        row(["xamp.xp1a", "xamp.xp2a", "xamp.xpl1a", "xamp.xpl2a", "xamp.xpc1a", "xamp.xpc2a"], 44, "pair"),
-        row(["xamp.xp2b", "xamp.xp1b", "xamp.xpl2b", "xamp.xpl1b", "xamp.xpc2b", "xamp.xpc1b"], 44, "pair"),
-        row(["xamp.xpb", "xamp.xpt", "xamp.xpen", "xbias.xinvp", "xbias.xcpp", "xbias.xcpoff", "xbias.xcnp", "xcopy.xtiep",
-             "xbias.xcnsrc", "xbias.xcptop", "xbias.xcprep", "xamp.xpbc", "xamp.xpbp", "xamp.xg5p", "xamp.xprs", "xamp.xpri",
+             "xbias.xcnn", "xbias.xcnoff", "xbias.xcpn", "xbias.xinvn", "xbias.xcpres", "xbias.xcptap"], 44, "nmos", 0.6),
+        row(["xamp.xrz", "xamp.xrbc"], 44, "nmos", 0.6),
+        row(["xamp.xp1a", "xamp.xp2a"], 44, "pair"),
+        row(["xamp.xp2b", "xamp.xp1b"], 44, "pair"),
+        # the PMOS mirror load and its cascodes, each a common-centroid quad over the two rows
+        row(["xamp.xpl1a", "xamp.xpl2a", "xamp.xpc1a", "xamp.xpc2a", "xamp.xpb", "xamp.xpt", "xamp.xpen", "xbias.xinvp",
+             "xbias.xcpp", "xbias.xcpoff", "xbias.xcnp", "xcopy.xtiep", "xbias.xcnsrc", "xbias.xcptop", "xbias.xcprep",
+             "xamp.xpbc", "xamp.xpbp"], 44, "bias"),
+        row(["xamp.xpl2b", "xamp.xpl1b", "xamp.xpc2b", "xamp.xpc1b", "xamp.xg5p", "xamp.xprs", "xamp.xpri",
              "xamp.xpd", "xamp.xpdp", "xamp.xpdoff", "xcopy.xrd1", "xcopy.xrd2", "xcopy.xrm1", "xcopy.xrm2", "xcopy.xrc",
              "xcopy.xrpp"], 44, "bias"),
         row(outers, 88, "cascodes"),
@@ -98,10 +99,9 @@ def floorplan(devices):
 def build(out=None):
     draw.WIDE.update(WIDE)
     devices = read_core()
-    # The first stage's capacitor runs over the arm cascodes out to the unit array's width.
-    rows = floorplan(devices)
-    scratch = draw_block("yelmir_core", devices, rows, PORTS)
-    block = draw_block("yelmir_core", devices, rows, PORTS, MIM_GROUP, LOW_LABELS, capacitor_right=scratch.rings[PLANE_GROUP][2])
+    # The first stage's capacitor lies over the rows below the arm cascodes, which are no wider
+    # than the integrator's place beside them allows.
+    block = draw_block("yelmir_core", devices, floorplan(devices), PORTS, MIM_GROUP, LOW_LABELS)
 
     # VDD plane over the unit array
     # The sources of the matched units draw their current along the VDD tracks, and the drop
