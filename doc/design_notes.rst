@@ -590,3 +590,96 @@ VSS fed from the top
    both cells, would give a shorter path, but they would lie over the met3 columns of the
    signal pins. That was not tried, and the datasheet asks the chip to join the edge pins as
    well where it can.
+
+Supply rejection
+----------------
+
+The amplifier now refers GREF to VDD. Its second stage, XN5, sinks its current into XPD, a PMOS
+diode on GREF that Mref and Mref/10 mirror, so GREF sits one VSG below VDD at every frequency
+and Mref's 50 pF of gate, mostly to its own source, only helps. The first stage is a folded
+cascode whose output X carries the dominant pole with a capacitor to VSS, like XN5's source.
+The entries below come from ``signoff sim signoff/yelmir.toml BENCH --corner CORNER`` on the
+schematic, and from operating-point, AC and loop-break decks that are not kept, at the corner
+named.
+
+Which form
+   Both forms of the architecture were built on the schematic. The PMOS second stage from VDD
+   met its targets at tt, ff_cold and ss_hot at 0.786 mA with 37 devices, but it needed a
+   filtered gate on its output sink with a start-up bypass around the filter, a cascode on that
+   sink, and its output device had 0.44 V of VSG and 53 mV of margin at ff_hot. The diode form
+   holds GREF to VDD with no filter and no bypass, and its start-up is a preset of X (below).
+   It draws 0.886 mA (supply bench, ff_hot process at 1.8 V), and gives 0.0029, 0.032 and
+   0.10 x/V at 1 kHz, 100 kHz and 1 MHz at the worst corner against 0.0035, 0.034 and 0.12 for
+   the other form at the three corners it was run at. The diode form was kept.
+
+NMOS stage straight from a simple first stage
+   With the old PMOS pair and NMOS mirror, X is XN5's gate and may not rise above about
+   0.52 V at ff_hot, x = -0.2, where the pair's tail sits at 0.72 V. XN5 then runs in weak
+   inversion at 2.1 to 2.4 times the diode's gm, so the first stage's capacitor had to grow to
+   252 pF for a 450 kHz crossing, and with XN5 at 45 um the pair still went into triode there
+   (1.6 mV of loop error). The first stage is now a folded cascode, which lets X sit anywhere
+   from 0.55 V to about 1.3 V. XN5 runs in strong inversion at 1.2 to 1.6 times the diode's gm,
+   and 162 pF gives the crossing.
+
+Cascodes of the old mirror on the subtraction mirror's gate line
+   VCN runs about 0.1 V higher at 125 C than at -40 C, so NMOS cascodes on that line were left
+   0.03 to 0.09 V of drain at ss_hot and ff_hot. The fold cascodes now have a gate of their own,
+   one cascode VGS over a 51 kOhm drop of 5 uA, which puts the fold nodes at 0.20 V cold and
+   0.32 V hot.
+
+Output side of the PMOS load on XN5's gate
+   Without cascodes the load's output followed XN5's gate across the span while its diode sat
+   still, and the loop error moved from -0.39 to -0.94 mV over the span at ss_hot, a gain error
+   of about 0.4 %. Cascodes on the load, their gate one strongly inverted diode below VDD, hold
+   both halves at one VSD, and the error stays within 0.16 mV.
+
+Pair wells on VDD
+   In weak inversion the pair's gate-to-body capacitance is about 8 pF a side. With the wells
+   on VDD it carried ripple straight into SENSE and REF, 25 mV/V at 100 kHz on SENSE at
+   x = +0.4, and the 100 kHz figure was 0.047 to 0.056 x/V. The wells are back on the common
+   source, which the folded cascode allows, since the fold nodes sit well below the tail: the
+   pair keeps 58 mV of margin at ff_hot, x = -0.2. 100 kHz fell to 0.022 to 0.037 x/V.
+
+Fold cascodes 1 um long
+   The diode side of the load follows VDD, so the D1-side fold cascode's drain does too, and
+   with gm*ro of about 25 the fold node moved 1.2 mV per 0.1 V of VDD, which unbalanced the pair
+   by 2.7 nA. The amplifier's own supply sensitivity was 0.52 mV/V at ff_hot. Cascodes 4 um
+   long at the same W/L bring it to 0.32 mV/V (70 dB).
+
+Diode cut in its source
+   A PMOS switch between VDD and XPD's source carries the diode's 100 to 190 uA, and its drop
+   falls as VDD rises. 100 kHz at ff_hot was 0.096 x/V with it. Moved to the drain with its gate
+   on VSS, it held the diode's drain against VSS, and 100 kHz at tt rose from 0.005 to
+   0.047 x/V. The diode is now cut at its gate by a transmission gate that carries no DC
+   current, with a pull-up while EN is low, and XN5 likewise.
+
+X slewing up from VSS at start-up
+   With X held at VSS while EN was low, 234 pF had to charge to about 0.6 V from the 7 uA of
+   one side of the tail, and start-up took 15.9 us at tt. While EN is low, X is now held at the
+   gate voltage of a replica of XN5 fed from IREF, where XN5 carries about what the diode does
+   at Ir = Iref, and start-up is 4.2 to 13.2 us over the corners (startup bench).
+
+Mref/10 at 1.62 V and 125 C
+   With the new drive, ff_hot still gave 0.0085 x/V at 1 kHz and ss_hot 0.0057. Mref/10 and its
+   cascode share 0.72 V under IOUT there; the unit had 68 mV of margin and a gds of 1.9 uS, and
+   the cascode's gm*ro fell to 23 with 83 mV of its own. The copy's drain followed VDD by
+   43 mV/V, 79 nA/V at IOUT. Doubling the cascode's length only took that to 27 mV/V.
+   An amplifier on the cascode's gate now holds the copy's drain at the Mref units' own drain,
+   and 1 kHz is 0.0018 to 0.0029 x/V at every corner.
+
+Range of the drain amplifier
+   A five-transistor amplifier with an NMOS pair could not pull the gate below about 0.64 V at
+   ss_cold, where it must sit at 0.58 V, and the copy's drain stood 46 mV high. A source
+   follower after it reached that low, but its noise went straight onto the gate and reached
+   IOUT through the drain's capacitance: the core's noise density rose above 5 MHz and
+   output_noise stopped on its sweep check. A PMOS pair after level-shifting followers ran out
+   of range at ff_hot instead. The amplifier now mirrors both sides of its NMOS pair to an
+   output between a PMOS and an NMOS mirror, which reaches nearly to either rail.
+
+A MOS capacitor drawn as a drain
+   The first version of the drain amplifier's compensation capacitor had its gate on VDD and its
+   drain on the output, so it added no capacitance. The local loop crossed near 5 MHz and
+   oscillated after EN rose. As a gate on the output, LVT, 40/20, it gives the loop its
+   dominant pole: 43 to 44 dB of gain, a crossing at 0.45 to 0.71 MHz and 83.5 deg or more of
+   margin at every corner and both span ends (loop-break deck with a series source at the
+   amplifier's drefdiv input).

@@ -172,11 +172,12 @@ column names what covers it now.
        NMOS output stage while Mref's source is VDD. At tt, x = +0.4 the review measured
        0.023, 0.23, 2.2 and 9.5 x/V at 1 kHz, 10 kHz, 100 kHz and 1 MHz
      - serious
-     - Not fixed here. It needs a gate drive referred to VDD on the amplifier. The datasheet
-       gives the rejection at 1 kHz, 100 kHz and 1 MHz over the five corners and asks for a
-       quiet supply
-     - the ``psrr`` datasheet run and the electrical characteristics. A supply rejection row
-       comes with the new drive
+     - The amplifier's second stage sinks into a PMOS diode on GREF that Mref and Mref/10
+       mirror, after a folded-cascode first stage, and an amplifier holds the Mref/10 drain at
+       the Mref units' drain. The design notes (Supply rejection) give the figures that decided
+       the form
+     - ``psrr_1khz``, ``psrr_100khz`` and ``psrr_1mhz`` at every corner, and the fault
+       ``compensation_to_vdd``, caught by ``psrr_100khz``
    * - The ``output_noise`` row stopped the core's sinc-weighted noise at 250 kHz, but OUT is
        sampled, so the whole band folds in. The review measured about 72.6 dB at ss_hot over
        the whole band against the row's 73.6 dB
@@ -311,3 +312,38 @@ the last column names what covers it.
        SYMMETRY X Y and a prBoundary outline at the LEF's SIZE
      - ``verilog/yelmir.v`` with its Yosys test, ``xschem/yelmir.sym`` with its xschem test
        (``tests/test_xschem.py``), SYMMETRY and prBoundary in ``tests/test_lef.py``
+
+Review of the supply-rejection plan
+-----------------------------------
+
+The plan for the VDD-referred drive was read before the amplifier was redesigned. The cases
+below come from that reading, and each is covered by a row of ``signoff/yelmir.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 35 25
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The 1 kHz limit of 0.003 x/V lay under the plan's own residue: 0.0014 for an ideal
+       drive, 0.004 for 1 mV/V at the amplifier's input and 0.0004 for the 10 MOhm source
+     - serious
+     - The amplifier holds 66 dB of supply rejection at its own input, and the row is set at
+       0.005 x/V. The folded-cascode first stage gives 70 dB at ff_hot, its worst corner, on
+       the schematic
+     - ``psrr_1khz``
+   * - The supply-rejection rows read IOUT with reset closed, while the user reads OUT, which
+       moves 4.4 to 8.5 mV/V through the reset switch's charge
+     - serious
+     - The reset switch's charge path is cut, and a fourth row holds OUT
+     - ``out_supply``, at most 0.003 x/V at every corner
+   * - The cure had no noise budget, and output_noise had 0.64 dB of margin
+     - moderate
+     - The amplifier's noise was run at ss_hot on the schematic before the core was redrawn,
+       72.35 dB. The fold sinks run at 1.2 times the pair's gm, not under a third, because the
+       fold nodes must stay under 0.32 V at ff_hot. The mirror load that they replace ran at
+       1.16 times the pair's gm
+     - ``output_noise``
+

@@ -55,7 +55,7 @@ XPBP VBP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=8 ad=0.41 as=0.41 pd=3.
 * The second stage gains about 1.4 into the diode, so the capacitor sets the crossing, about
 * 0.4 MHz at ff_cold. XRZ puts a zero near the REF node's pole.
 XRZ X RZ VSS sky130_fd_pr__res_high_po w=0.69 l=6 $ 3.4 kOhm, 63 deg least margin at ss_cold
-XCC RZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=90 $ 9 by 10 units of the 30 um maximum, 162 pF
+XCC RZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=90 $ 90 units of the 30 um maximum, 162 pF
 
 * second stage into the PMOS diode on Mref's gate
 * GREF sits one VSG below VDD at every frequency, so VDD ripple leaves Mref's VSG alone.
