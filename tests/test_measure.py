@@ -172,6 +172,71 @@ def test_channel_command_fails_on_bad_logs(name, capsys):
     assert "measure channel:" in capsys.readouterr().err
 
 
+# supply sensitivity at OUT
+
+def out_supply_log(path, swap=False, drop=None, garble=None):
+    # OUT falls 1.3 V per unit x. Between the supply ends OUT moves +0.468 mV at x = 0 and
+    # -0.936 mV at x = +0.4, its reset level +0.234 mV at x = +0.4, and the current +3.6 nA there.
+    supplies = {"v162": 0.0, "v198": 0.36}
+    if swap:
+        supplies = {"v162": 0.36, "v198": 0.0}
+    moves = {"x000": (1.3e-3, 0.0, 0.0), "xp040": (-2.6e-3, 0.65e-3, 1e-8)}
+    lines = []
+    for point, x in (("x000", 0.0), ("xp040", 0.4)):
+        out, held, current = moves[point]
+        for end, step in supplies.items():
+            values = {"out": 0.9 - 1.3 * x + out * step, "held": 0.9 + held * step, "current": 1e-5 * x + current * step}
+            lines += [f"{kind}_{point}_{end} = {value:.12e}" for kind, value in values.items()]
+    if drop:
+        lines = [line for line in lines if not line.startswith(drop + " ")]
+    if garble:
+        lines = [f"{garble} = nan" if line.startswith(garble + " ") else line for line in lines]
+    path.write_text("Circuit: * out_supply\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def out_supply_values(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_out_supply_known_answer(tmp_path, capsys):
+    assert measure.main(["out_supply", str(out_supply_log(tmp_path / "run.log"))]) == 0
+    values = out_supply_values(capsys)
+    # The two x move apart by 3.9 mV/V and 10 nA/V, which shifts both mean slopes by 0.45 of that.
+    gain = -1.3 - 0.45 * 3.9e-3
+    core = 1e-8 / (1e-5 + 0.45 * 1e-8)
+    assert values["gain_v_per_x"] == pytest.approx(gain, rel=1e-5)
+    assert values["total_x000_x_per_v"] == pytest.approx(1.3e-3 / gain, rel=1e-5)
+    assert values["total_xp040_x_per_v"] == pytest.approx(-2.6e-3 / gain, rel=1e-5)
+    assert values["held_xp040_x_per_v"] == pytest.approx(0.65e-3 / gain, rel=1e-5)
+    assert values["core_xp040_x_per_v"] == pytest.approx(core, rel=1e-5)
+    assert values["switch_xp040_x_per_v"] == pytest.approx((-2.6e-3 - 0.65e-3) / gain - core, rel=1e-5)
+    assert values["out_supply_x_per_v"] == pytest.approx(2.6e-3 / -gain, rel=1e-5)
+
+
+def test_out_supply_follows_the_supply_order(tmp_path, capsys):
+    assert measure.main(["out_supply", str(out_supply_log(tmp_path / "run.log", swap=True))]) == 0
+    values = out_supply_values(capsys)
+    assert values["total_xp040_x_per_v"] < -1.9e-3
+    assert -1.01e-3 < values["core_xp040_x_per_v"] < -0.99e-3
+    assert values["out_supply_x_per_v"] > 1.9e-3
+
+
+def test_out_supply_refuses_a_rising_output(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    out_supply_log(path)
+    path.write_text(path.read_text().replace("out_xp040", "out_hold").replace("out_x000", "out_xp040").replace("out_hold", "out_x000"))
+    assert measure.main(["out_supply", str(path)]) == 1
+    assert "OUT must fall" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("damage", [{"drop": "held_xp040_v198"}, {"drop": "current_x000_v162"}, {"garble": "out_xp040_v162"}, None])
+def test_out_supply_fails_on_missing_or_garbled_input(tmp_path, capsys, damage):
+    path = out_supply_log(tmp_path / "run.log", **damage) if damage else tmp_path / "no_such.log"
+    assert measure.main(["out_supply", str(path)]) == 1
+    assert "measure out_supply:" in capsys.readouterr().err
+
+
 @pytest.mark.parametrize("name", ["garbled.data", "empty.data", "three_columns.data", "no_such.data"])
 def test_linearity_command_fails_on_bad_data(name, capsys):
     assert measure.main(["linearity", str(CASES / name)]) == 1

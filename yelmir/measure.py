@@ -21,6 +21,8 @@ SETTLE_TOLERANCE = 1e-3 * SPAN_CURRENT
 R_NOMINAL = 2.5e3
 
 CHANNEL_POINTS = {"out_xm020": -0.2, "out_x000": 0.0, "out_xp020": 0.2, "out_xp040": 0.4}
+SUPPLY_ENDS = {"v162": 1.62, "v198": 1.98}
+SUPPLY_POINTS = {"x000": 0.0, "xp040": 0.4}
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -338,6 +340,40 @@ def output_noise(core, reset, opened, levels, top=OUTPUT_NOISE_TOP, core_top=COR
     return parts, span, INTEGRATION_TIME * charge / span, 20 * math.log10(span / total)
 
 
+# supply sensitivity at OUT
+
+def out_supply(values):
+    """OUT's reading per volt of VDD, in x, at each x, and its parts.
+
+    values holds out_, held_ and current_ for every x and supply end, named as the out_supply bench
+    prints them: OUT at the end of the integration, and OUT and the core's current just before
+    reset opens. The channel's gain is the mean over both supplies of OUT's slope between the two
+    x, and the current's slope likewise. The held part is the move of OUT's reset level, the core
+    part the move of the core's current, and the rest comes from the reset switches.
+    """
+    (low, low_vdd), (high, high_vdd) = SUPPLY_ENDS.items()
+    (first, first_x), (second, second_x) = SUPPLY_POINTS.items()
+
+    def slope(kind):
+        steps = [values[f"{kind}_{second}_{end}"] - values[f"{kind}_{first}_{end}"] for end in SUPPLY_ENDS]
+        return float(np.mean(steps)) / (second_x - first_x)
+
+    def change(kind, point):
+        return (values[f"{kind}_{point}_{high}"] - values[f"{kind}_{point}_{low}"]) / (high_vdd - low_vdd)
+
+    gain, current_gain = slope("out"), slope("current")
+    if gain >= 0 or current_gain <= 0:
+        raise MeasureError(f"OUT must fall and the current into SUM rise with x, got {gain:g} V and {current_gain:g} A per unit x")
+    readings = {}
+    for point in SUPPLY_POINTS:
+        total = change("out", point) / gain
+        held = change("held", point) / gain
+        core = change("current", point) / current_gain
+        readings[point] = {"total": total, "held": held, "core": core, "switch": total - held - core}
+    worst = max(abs(reading["total"]) for reading in readings.values())
+    return worst, gain, readings
+
+
 # commands for the benches' post scripts
 
 def _print(name, value, digits=6):
@@ -348,6 +384,16 @@ def run_channel(path):
     values = read_values(path, CHANNEL_POINTS)
     x = [CHANNEL_POINTS[name] for name in CHANNEL_POINTS]
     _print("line_error_pct", best_line_error_pct(x, [values[name] for name in CHANNEL_POINTS]))
+
+
+def run_out_supply(path):
+    names = [f"{kind}_{point}_{end}" for kind in ("out", "held", "current") for point in SUPPLY_POINTS for end in SUPPLY_ENDS]
+    worst, gain, readings = out_supply(read_values(path, names))
+    _print("gain_v_per_x", gain)
+    for point, reading in readings.items():
+        for part, value in reading.items():
+            _print(f"{part}_{point}_x_per_v", value)
+    _print("out_supply_x_per_v", worst)
 
 
 def run_linearity(path):
@@ -402,7 +448,7 @@ def run_settle(path, start):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yelmir.measure")
     kinds = parser.add_subparsers(dest="kind", required=True)
-    for kind in ("channel", "linearity", "loop", "noise"):
+    for kind in ("channel", "out_supply", "linearity", "loop", "noise"):
         kinds.add_parser(kind).add_argument("path")
     kinds.add_parser("output_noise").add_argument("path", help="the run's folder")
     settle = kinds.add_parser("settle")
@@ -413,7 +459,7 @@ def main(argv=None):
         if arguments.kind == "settle":
             run_settle(arguments.path, arguments.start)
         else:
-            commands = {"channel": run_channel, "linearity": run_linearity, "loop": run_loop, "noise": run_noise, "output_noise": run_output_noise}
+            commands = {"channel": run_channel, "out_supply": run_out_supply, "linearity": run_linearity, "loop": run_loop, "noise": run_noise, "output_noise": run_output_noise}
             commands[arguments.kind](arguments.path)
     except MeasureError as error:
         print(f"measure {arguments.kind}: {error}", file=sys.stderr)
