@@ -15,20 +15,20 @@ Ren en_source en 1k
 Ibias 0 ibias 10u
 
 * reset loop with the probe at the OTA output
-Xota vdd 0 sum vcm ota_out en ibias yelmir_ota
+Xota vdd 0 plate vcm ota_out en ibias yelmir_ota
 Vprobe out ota_out dc 0 ac 1
 Iprobe 0 out dc 0 ac 0
-Xswitch vdd 0 rst sum out yelmir_reset_switch
-Xcap1 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Xcap2 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Xcap3 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Xcap4 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Xcap5 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Xcap6 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Xcap7 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Xcap8 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Xcap9 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
-Xcap10 sum out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xswitch vdd 0 rst sum plate out yelmir_reset_switch
+Xcap1 plate out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap2 plate out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap3 plate out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap4 plate out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap5 plate out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap6 plate out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap7 plate out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap8 plate out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap9 plate out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
+Xcap10 plate out sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
 Cload out 0 2p
 * The core's wiring on IOUT extracts to 0.16 pF, its two cascode drains add their junctions,
 * and a second core will add its own. The chip's own wire from IOUT to SUM comes on top, so
@@ -36,8 +36,9 @@ Cload out 0 2p
 .param csum=3p
 Csum sum 0 {csum}
 
-* switch resistance at 0.9 V
-Xron vdd 0 rst ron_low ron_high yelmir_reset_switch
+* resistance of the switch that shorts Cf, at 0.9 V
+* Its SUM port reaches the test current only through the open XMJ.
+Xron vdd 0 rst ron_sum ron_low ron_high yelmir_reset_switch
 Vron ron_low 0 0.9
 Iron 0 ron_high 10u
 

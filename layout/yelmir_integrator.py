@@ -11,7 +11,7 @@ from draw import (MET2, MET3, MET3_LABEL, MET4, VIA2, VIA3, Canvas, Row, column_
 
 ROOT = Path(__file__).resolve().parent.parent
 OTA_PORTS = ["VDD", "VSS", "INN", "INP", "OUT", "EN", "IBIAS"]
-SWITCH_PORTS = ["VDD", "VSS", "RST", "SUM", "OUT"]
+SWITCH_PORTS = ["VDD", "VSS", "RST", "SUM", "PLATE", "OUT"]
 PORTS = ["VDD", "VSS", "SUM", "OUT", "VCM", "RST", "EN", "IBIAS"]
 WIDE = {"vdd": 2.0, "vss": 2.0}
 
@@ -21,7 +21,7 @@ LOAD_ACROSS = 2
 CF_ACROSS = 2
 
 # Bus below the leaves, bottom up. SUM takes the track nearest the leaves, and the supplies
-# lie between it and OUT.
+# lie between it and OUT. PLATE joins the two leaves above the bus.
 BUS = ["rst", "en", "ibias", "out", "vdd", "vss", "vcm", "sum"]
 BUS_WIDTH = {"vdd": 3.0, "vss": 3.0}
 BUS_SPACE = 1.0
@@ -69,7 +69,7 @@ def switch_floorplan(devices):
     def row(names, height, group):
         return Row([fit(devices[name], height) for name in names], 1.4, group)
 
-    return [row(["xms"], 12, "switch"), row(["xmi1n", "xmi2n", "xmi1p", "xmi2p"], 4, "driver")]
+    return [row(["xmc", "xms", "xmj"], 10, "switch"), row(["xmi1n", "xmi2n", "xmi3n", "xmi1p", "xmi2p", "xmi3p"], 4, "driver")]
 
 
 def leaf(name, files, floorplan, ports):
@@ -116,7 +116,6 @@ def build(out):
         block.canvas.write(ROOT / "build" / "gds" / f"{block.canvas.cell.name}.gds")
     parent = read_cell("yelmir_integrator", ["yelmir_integrator", "yelmir_ota", "yelmir_reset_switch"])
     cf = merge_capacitors({name: device for name, device in parent.items() if name.startswith("xcf")})[0]
-    top_net, bottom_net = (net.lower() for net in plates(cf))
 
     # bus tracks
     canvas = Canvas("yelmir_integrator")
@@ -140,13 +139,17 @@ def build(out):
 
     # leaf ports down to the bus
     reaches = {net: [] for net in BUS}
-    renamed = {"inn": "sum", "inp": "vcm"}
+    renamed = {"inn": "plate", "inp": "vcm"}
+    plate = []
     for block, offset, ports in ((ota, ota_offset, OTA_PORTS), (switch, switch_offset, SWITCH_PORTS)):
         for net, x in block.columns.items():
             if net.upper() not in ports:
                 continue
             bus = renamed.get(net, net)
             x += offset.x
+            if bus == "plate":
+                plate.append((x, offset.y + block.canvas.cell.dbbox().bottom, column_width(net)))
+                continue
             half = column_width(net) / 2
             bottom = offset.y + block.canvas.cell.dbbox().bottom
             width = BUS_WIDTH.get(bus, 1.0)
@@ -154,7 +157,16 @@ def build(out):
             via_array(canvas, VIA2, x, tracks[bus], 2 * half - 0.2, width - 0.2, 0.2, 0.2)
             reaches[bus] += [x - half, x + half]
 
-    # SUM from the Cf top plate straight across to the OTA's INN column in met4
+    # PLATE from the OTA's INN column down into the switch cell, then across in met4
+    # A met4 bar at the foot of the switch cell keeps PLATE off the bus, so the outline stays.
+    link = switch_offset.y + 1.0
+    (ota_x, ota_bottom, ota_width), (switch_x, _, switch_width) = plate
+    canvas.box(MET3, ota_x - ota_width / 2, link - 1.0, ota_x + ota_width / 2, ota_bottom + 0.5)
+    canvas.box(MET4, min(ota_x, switch_x) - 1.0, link - 1.0, max(ota_x, switch_x) + 1.0, link + 1.0)
+    for x, width in ((ota_x, ota_width), (switch_x, switch_width)):
+        via_array(canvas, VIA3, x, link, width - 0.2, 1.8, 0.2, 0.2)
+
+    # PLATE from the Cf top plate straight across to the OTA's INN column in met4
     inn = ota.columns["inn"] + ota_offset.x
     y = cf_y + cf_height / 2
     canvas.box(MET4, inn - 1.0, y - 1.0, cf_x + 3.0, y + 1.0)
@@ -162,9 +174,9 @@ def build(out):
 
     # OUT from the Cf bottom plate down to its track
     x = cf_x + 1.5
-    canvas.box(MET3, x - 1.0, tracks[bottom_net] - 0.5, x + 1.0, cf_y + 1.0)
-    via_array(canvas, VIA2, x, tracks[bottom_net], 1.8, 0.8, 0.2, 0.2)
-    reaches[bottom_net] += [x - 1.0, x + 1.0]
+    canvas.box(MET3, x - 1.0, tracks["out"] - 0.5, x + 1.0, cf_y + 1.0)
+    via_array(canvas, VIA2, x, tracks["out"], 1.8, 0.8, 0.2, 0.2)
+    reaches["out"] += [x - 1.0, x + 1.0]
 
     # pins under the switch's rows, each a met3 strip from its track to the bottom edge
     x = switch_offset.x + max(switch.columns.values()) + 3.0
