@@ -18,7 +18,7 @@ XMI3N join gate VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=
 * Cf starts each integration from zero whatever the switches' resistance, which follows VDD.
 * XMJ joins SUM to PLATE during the integration and takes up the channel charge that XMS and XMC
 * release into SUM and PLATE when they open.
-XMC PLATE gate OUT VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=8.35 as=8.35 pd=59.34 ps=59.34 $ 5 fingers of 9.6 um, 1.26 kOhm at ss_cold in the reset loop as before
+XMC PLATE gate OUT VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 ad=8.35 as=8.35 pd=59.34 ps=59.34 $ 5 fingers of 9.6 um, 1.27 kOhm at ss_cold in the reset loop as before
 XMS SUM gate OUT VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 4 fingers of 8 um, the width of XMJ, so that SUM sits at the same level in both phases
 XMJ PLATE join SUM VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 4 fingers of 8 um, its channel equal to the charge that XMS and XMC release on its side, PLATE on the inner drains
 .ends yelmir_reset_switch
