@@ -590,3 +590,119 @@ VSS fed from the top
    both cells, would give a shorter path, but they would lie over the met3 columns of the
    signal pins. That was not tried, and the datasheet asks the chip to join the edge pins as
    well where it can.
+
+OUT's supply path
+-----------------
+
+OUT moved with VDD through the reset switch in two ways. The switch's channel charge and gate
+overlap, which follow VDD, landed on Cf when it opened, and at x = +0.4 the switch also carried
+IOUT while reset was closed, so Cf started each integration holding IOUT times its resistance,
+which falls steeply as VDD rises. The reset is now split into three NMOS switches in
+``ip/yelmir_reset_switch.spice``. The OTA's input and Cf's top plate form a node of their own,
+PLATE. While RST is high XMC shorts Cf from PLATE to OUT with no current through it, and XMS
+leads IOUT from SUM to OUT. While RST is low XMJ joins SUM to PLATE, and since it closes just
+after the other two open, its channel takes up the charge that they release on SUM and PLATE.
+Cf therefore starts from zero whatever the switches' resistance.
+
+The table gives OUT's reading in x per volt of VDD from 1.62 to 1.98 V, from
+``signoff sim signoff/yelmir.toml out_supply --corner CORNER`` on the extracted cells, before
+the change (the single switch of 48/0.5) and after it. The parts at x = +0.4 are the move of
+OUT's reset level, the core's current with reset closed, and what is left, which is the
+switches' charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, x = 0
+     - Before, x = +0.4
+     - After, x = 0
+     - After, x = +0.4
+     - After, reset level, core and switches at x = +0.4
+   * - tt
+     - -0.0046
+     - -0.0065
+     - -0.0002
+     - +0.0016
+     - +0.00004, +0.0016, -0.0001
+   * - ss_hot
+     - -0.0044
+     - -0.0067
+     - 0.0000
+     - +0.0022
+     - +0.00005, +0.0019, +0.0002
+   * - ss_cold
+     - -0.0046
+     - -0.0101
+     - 0.0000
+     - +0.0022
+     - +0.00005, +0.0019, +0.0003
+   * - ff_cold
+     - -0.0046
+     - -0.0059
+     - -0.0003
+     - +0.0016
+     - +0.00004, +0.0017, -0.0002
+   * - ff_hot
+     - -0.0044
+     - -0.0046
+     - 0.0000
+     - +0.0024
+     - +0.00005, +0.0023, +0.00004
+
+Before the change the reset level alone was -0.0026 to -0.0075 at x = +0.4, and the charge
+-0.0043 to -0.0047 at either x. After it the switches leave at most 0.0003 at either x, and
+the row's 0.0016 to 0.0024 is the core's own current, which moves with VDD through the
+equipotential amplifier. The first three entries below come from development decks, the
+out_supply deck with a candidate switch cell as a schematic in place of the extracted one, at
+tt and ss_cold, except where they name the extracted cells, which are ``signoff sim`` runs of
+the out_supply bench at every corner.
+
+A dummy half-switch left the resistance
+   A dummy of 24/0.5 on SUM, driven by a third inverter after the switch's gate, cut the
+   charge at x = 0 from -0.0046 to +0.0001 at tt and to +0.00002 at ss_cold. At x = +0.4 it
+   still read -0.0018 at tt and -0.0054 at ss_cold, because the switch carrying IOUT fell from
+   1.08 kOhm at 1.62 V to 75 Ohm at 1.98 V at ss_cold (530 to 90 Ohm at tt). That is 0.0074
+   in x per volt from the reset level alone. Scaling the switch and its dummy by 8 took the
+   resistance's part to 0.0009 at ss_cold, but the dummy then over-cancelled by 0.006, and the
+   pair would have put about 1 pF more on SUM (worked by hand).
+
+A reset gate level that does not follow VDD had no headroom
+   With the gate drivers fed from an ideal 1.60 V, the reset level's part fell to 0.00006 at
+   ss_cold. The LVT switch has only about 60 mV of overdrive there at 1.62 V, though, so its
+   resistance rose to 1.59 kOhm at 1.60 V and moved by about 25 Ohm per mV of gate level. A
+   regulator would have had to hold the level within 5 mV from a supply 20 mV above it, so it
+   was not built.
+
+XMJ as wide as XMC
+   With XMC, XMS and XMJ all 48/0.5, XMJ took up more charge than the other two left on its
+   side, and the switches read +0.0021 to +0.0026 at tt and ss_cold. The opening switches send
+   more of their charge to OUT, which the OTA drives, than to SUM and PLATE. XMS and XMJ were
+   then made equal, so that SUM sits at the same level in both phases, and narrowed. At 36/0.5
+   the extracted cells read +0.0004 to +0.0010 from the switches at every corner, and 32/0.5
+   leaves -0.0003 to +0.0003.
+
+Fault build without a PLATE track
+   The integrator script dropped Cf's bottom plate to the bus track of the plate's net. With
+   the MIM plates exchanged by the core's fault patch that net became PLATE, which has no
+   track, and ``make layout`` stopped with a KeyError, so the fault could not be planted. Cf's
+   bottom plate now drops to the OUT track, which is where it belongs in either case.
+
+PLATE kept off the bus
+   A ninth bus track for PLATE made the integrator 4.2 um taller. PLATE now runs from the
+   OTA's INN column to the switch cell's PLATE column in met4 at the foot of the switch cell,
+   and the switches' fingers are 10 um tall in place of 12, so the integrator is 98.9 um by
+   533.7 um against 533.9 um before. ``signoff run signoff/yelmir_integrator.toml --only
+   drc,lvs`` and ``signoff run signoff/yelmir_macro.toml --only drc,lvs`` pass.
+
+The split changes the integrator in three other ways. The span at tt falls from 791.0 to
+789.5 mV and at ss_hot from 703.1 to 699.2 mV, since the old switch's resistance times Cf
+had lengthened each integration by 2 to 9 ns (``signoff sim signoff/yelmir.toml channel``
+and ``output_noise --corner ss_hot``). The reset loop no longer carries SUM's capacitance at
+the OTA's input. With reset closed it hangs on OUT through XMS, so the phase margin at
+ss_cold rises from 57.6 to 61.5 deg with the bench's 3 pF and from 57.0 to 70.0 deg with
+10 pF (``signoff sim signoff/yelmir_integrator.toml integrator_loop --corner CORNER``). XMJ's
+channel couples its gate, which sits at VDD during the integration, to SUM and PLATE. A
+10 mV step on the integrator's VDD in the middle of an integration moves OUT at the sample
+by -89 uV at tt against -5 uV before, about 0.9 % of the step (development deck on the
+extracted cells). The output_noise row reads 72.61 dB at ss_hot before and after.
