@@ -33,18 +33,19 @@ How it works
                                    IOUT = (Ir − Is)/10 = x·Iref/10
  ─────────────────────────────────────── yelmir_core ──┼─────────────────────────────────────────
                                                        ▼ SUM (VCM = 0.9 V)
-                        yelmir_integrator: folded-cascode OTA, 15 pF MIM, NMOS reset switch ─► OUT
+                        yelmir_integrator: folded-cascode OTA, 15 pF MIM, NMOS reset switches ─► OUT
 
 The block has two cells, and both are drawn. ``yelmir_core`` holds the bias, both arms, the
 amplifier, the two copies and the subtraction mirror. ``yelmir_integrator`` holds the
-folded-cascode OTA, the 15 pF MIM integration capacitor and the NMOS reset switch. Inside the OTA a 30 pF MIM capacitor from its output to VSS sets the bandwidth. It
+folded-cascode OTA, the 15 pF MIM integration capacitor and three NMOS reset switches. Inside the OTA a 30 pF MIM capacitor from its output to VSS sets the bandwidth. It
 belongs to the integrator and is always there, so it is not a load that the user connects and
 it takes nothing from the 2 pF that OUT may drive. The amplifier senses both arm nodes through
 Kelvin pins that carry no current, so lead and trace drops in the force paths stay out of the
 balance.
 
-While RST is high the reset switch joins SUM to OUT and the OTA holds both near VCM. When RST
-falls, IOUT flows onto the integration capacitor and OUT falls by about IOUT times 2 us over
+While RST is high one switch shorts the integration capacitor, a second leads IOUT from SUM to
+OUT, and the OTA holds both near VCM. When RST falls, a third switch joins SUM to the
+capacitor, IOUT flows onto it and OUT falls by about IOUT times 2 us over
 15 pF, from 1.17 V at x = -0.2 to 0.38 V at x = +0.4 at the typical corner (the channel row at
 tt in the results table's run). OUT is sampled at the end of the low half of RST.
 
@@ -114,7 +115,7 @@ Pins
    * - RST
      - input
      - CMOS
-     - High closes the reset switch
+     - High closes the reset switches
    * - EN
      - input
      - CMOS
@@ -211,7 +212,8 @@ Timing of RST and EN
    * - Reset
      - high
      - 2 us
-     - The switch joins SUM and OUT, and the OTA holds both near VCM while it sinks IOUT
+     - The switches short the integration capacitor and join SUM to OUT, and the OTA holds
+       both near VCM while it sinks IOUT
    * - Integration
      - low
      - 2 us
@@ -238,7 +240,7 @@ below),
     IOUT = I0 + G x + G2 x^2 + G3 x^3
     OUT  = Vreset + Vopen - IOUT T / Cf + (1 + Csum/Cf) dVsum(IOUT)
 
-with Vreset the OTA's level with reset closed, Vopen the step of the switch's charge when reset
+with Vreset the OTA's level with reset closed, Vopen the step of the switches' charge when reset
 opens, T = 1.9985 us, Cf the integration capacitance, Csum SUM's own capacitance, and dVsum how
 far SUM moves between the reset and the sample, about 1.08 mV per uA at the typical corner.
 The model bench fits the core's terms on the core alone with reset closed, and the
@@ -385,7 +387,10 @@ characteristics). Worked by hand from those figures, the ripple must stay under 
 1 kHz and 60 uV at 100 kHz at tt, and under 4 mV and 50 uV at the worst corner, to keep one
 conversion within its own noise (about 0.00013 in x at tt), so VDD should come from a quiet
 regulator of its own. Ripple at 500 kHz and its multiples is removed by the 2 us integration,
-but ripple locked to the 250 kHz clock stays in OUT.
+but ripple locked to the 250 kHz clock stays in OUT. The switch that joins SUM to the
+integration capacitor has its gate at VDD during the integration, so a step on VDD within an
+integration also reaches OUT through its channel: 10 mV moves OUT at the sample by about
+89 uV at tt (design notes, OUT's supply path).
 
 When EN rises the block draws an inrush from VDD of 5.4 mA peak at tt, about 4 ns wide, and
 27 pC above the EN-low current in the first 20 ns (startup bench at tt, x = +0.4,
@@ -413,21 +418,26 @@ with the low MIM corner it reaches 0.307 to 1.202 V (``channel_hot_cap_low`` row
 0.37 to 1.17 V that the typical corner suggests, so the ADC's range must be set by the wider
 window.
 
-OUT's level moves with VDD through the charge that the reset switch injects when it opens. From
-1.62 to 1.98 V at tt it moves by +4.4 mV/V at x = -0.2 to +8.5 mV/V at x = +0.4
-(``channel`` bench, ``make datasheet``), which a system that calibrates at one supply sees as an
-offset and gain change.
+OUT's reading moves with VDD. From 1.62 to 1.98 V at each corner's temperature it rises by
+0.0016 to 0.0024 in x per volt at x = +0.4 over the five corners, and moves by 0.0003 or less
+at x = 0 (the ``out_supply`` row, ``signoff sim signoff/yelmir.toml out_supply --corner
+CORNER`` at tt, ss_hot, ss_cold, ff_cold and ff_hot). Nearly all of it is the core's output
+current, which follows VDD through the equipotential amplifier, so a system that calibrates at
+one supply sees a gain change of about 0.4 to 0.6 % per volt. The reset switches add at most
+0.0003 in x per volt. The switch that shorts the integration capacitor carries no current, so
+its resistance, which falls as VDD rises, leaves nothing on the capacitor, and the switch that
+joins SUM to the capacitor takes up the others' channel charge when reset opens.
 
 Joining IOUT and SUM
 ~~~~~~~~~~~~~~~~~~~~
 
 IOUT and SUM are separate pins 6 um apart, and the chip joins them with a short wire. A second
 core may bring its own IOUT to the same node. Every capacitance on that node loads the
-integrator's reset loop, because the reset switch's resistance (1.26 kOhm at ss_cold) and SUM's
-capacitance put a pole near the OTA's crossing. The loop's phase margin hardly moves, but the
-closed-loop response from VCM to OUT peaks more as SUM grows. The table gives the reset loop
-with reset closed on the extracted OTA and reset switch, with a capacitance from SUM to VSS in
-place of everything outside the integrator (``signoff sim signoff/yelmir_integrator.toml
+integrator's reset loop. While reset is closed SUM hangs on OUT through the switch that carries
+IOUT, away from the OTA's input, so a larger capacitance on SUM adds phase margin and takes
+away the peaking of the closed-loop response from VCM to OUT. The table gives the reset loop
+with reset closed on the extracted OTA and reset switches, with a capacitance from SUM to VSS
+in place of everything outside the integrator (``signoff sim signoff/yelmir_integrator.toml
 integrator_loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --at csum=0,3p,5p,10p,20p``).
 
 .. list-table::
@@ -438,43 +448,43 @@ integrator_loop --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2 --at csum=0,3p,5p
      - Crossing at ss_cold
      - Peaking, VCM to OUT, ss_cold
    * - 0
-     - 58.4 deg
-     - 11.2 MHz
-     - 0.42 dB
+     - 57.7 deg
+     - 11.5 MHz
+     - 0.51 dB
    * - 3 pF
-     - 58.1 deg
-     - 9.56 MHz
-     - 1.30 dB
+     - 61.6 deg
+     - 10.7 MHz
+     - 0.15 dB
    * - 5 pF
-     - 57.8 deg
-     - 8.76 MHz
-     - 1.77 dB
+     - 64.4 deg
+     - 10.3 MHz
+     - 0.01 dB
    * - 10 pF
-     - 57.3 deg
-     - 7.36 MHz
-     - 2.70 dB
+     - 69.8 deg
+     - 10.0 MHz
+     - 0
    * - 20 pF
-     - 57.1 deg
-     - 5.76 MHz
-     - 3.91 dB
+     - 73.8 deg
+     - 10.2 MHz
+     - 0
 
-ss_cold has the slowest switch, and it has the least margin at every value. At the other
-corners the peaking is at most 0.50 dB. On the whole extracted macro at ss_cold the design
-review (Review of the macro) measured 0.50 dB with nothing added, 1.29 dB at 3 pF and 3.6 dB
-at 20 pF, a little apart from the leaves above, which leave out the macro's own wiring.
+ss_cold has the slowest switches and the least margin up to 3 pF. From 5 pF on ff_cold has
+the least, 64.4 deg at 5 pF and 67.9 deg at 10 pF. At the other corners the peaking is at most
+0.09 dB. The design review's figures on the whole macro (Review of the macro) were measured
+with the earlier single reset switch, which put SUM's capacitance at the OTA's input.
 
 SUM may carry up to 10 pF beyond the integrator. The ``integrator_sum_phase_margin`` row holds
-the loop with 10 pF on SUM at every corner, at 50 deg or more, and it reads 57.3 deg at ss_cold
-(``signoff run signoff/yelmir_integrator.toml -j 2``). The block's own IOUT takes 0.26 to
-0.38 pF of that over the five corners, 0.18 pF of it the extracted wiring and the rest the
-drains of the Mref/10 cascode and of the NMOS output cascode (``signoff sim
+the loop with 10 pF on SUM at every corner, at 50 deg or more, and it reads 67.9 deg at its
+least, at ff_cold (``signoff run signoff/yelmir_integrator.toml -j 2``). The block's own IOUT
+takes 0.26 to 0.38 pF of that over the five corners, 0.18 pF of it the extracted wiring and the
+rest the drains of the Mref/10 cascode and of the NMOS output cascode (``signoff sim
 signoff/yelmir.toml iout_capacitance --corner tt,ss_hot,ss_cold,ff_cold,ff_hot -j 2``, between
 1 and 10 MHz). A second core adds about as much again, so more than 9 pF is left for the chip's
-wires. With 10 pF added on SUM the span at tt falls by 0.55 %, from 790.7 to 786.4 mV, the
-line error of the four outputs stays at 0.0061 % at tt and 0.0069 % at ss_cold, and the
-output noise at ss_hot reads 72.63 dB against 72.64 dB (scratch copies of the channel and
-output_noise decks with a capacitor from SUM to VSS, run with ``signoff sim`` at tt and ss_cold
-and at ss_hot).
+wires. With 10 pF added on SUM the span at tt falls by 0.55 %, from 789.5 to 785.2 mV, the line
+error of the four outputs stays at 0.0055 % at tt and 0.010 % at ss_cold, and the output noise
+at ss_hot reads 72.61 dB with it and without it (scratch copies of the channel and output_noise
+decks with a capacitor from SUM to VSS, run with ``signoff sim`` at tt and ss_cold and at
+ss_hot).
 
 If IOUT and SUM are left apart, the integrator receives no current and OUT stays near VCM,
 which reads as mid-scale, x near 0. IOUT then rises to the supply. Nothing is harmed, but a
@@ -494,7 +504,7 @@ Temperature
 
 The core's gain and offset hardly move with die temperature, but the channel's span at OUT
 follows the integrator, through the charge that SUM's step takes from the integral, and its
-mid-scale level follows the reset level and the switch's charge. A system that calibrates once
+mid-scale level follows the reset level and the switches' charge. A system that calibrates once
 sees both. At tt the span falls from 791.9 mV at -40 C to 788.6 mV at 125 C, 0.4 %, and the
 mid-scale level rises from 0.7720 to 0.7729 V (``channel`` bench at -40, 27, 85 and 125 C,
 ``make datasheet``), while the core's gain error stays within +0.148 to +0.154 % and its offset

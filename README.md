@@ -23,7 +23,7 @@ Bridge using CMOS Transistors", section IV, built with cascoded mirrors.
                                    IOUT = (Ir − Is)/10 = x·Iref/10
  ─────────────────────────────────────── yelmir_core ──┼─────────────────────────────────────────
                                                        ▼ SUM (VCM = 0.9 V)
-                        yelmir_integrator: folded-cascode OTA, 15 pF MIM, NMOS reset switch ─► OUT
+                        yelmir_integrator: folded-cascode OTA, 15 pF MIM, NMOS reset switches ─► OUT
 ```
 
 At the end of each integration OUT falls from 1.17 V at x = −0.2 to 0.38 V at x = +0.4 at the
