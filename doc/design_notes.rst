@@ -643,8 +643,11 @@ Pair wells on VDD
 Fold cascodes 1 um long
    The diode side of the load follows VDD, so the D1-side fold cascode's drain does too, and
    with gm*ro of about 25 the fold node moved 1.2 mV per 0.1 V of VDD, which unbalanced the pair
-   by 2.7 nA. The amplifier's own supply sensitivity was 0.52 mV/V at ff_hot. Cascodes 4 um
-   long at the same W/L bring it to 0.32 mV/V (70 dB).
+   by 2.7 nA. The amplifier's own supply sensitivity was 0.52 mV/V at ff_hot between 1.62 and
+   1.72 V. Cascodes 4 um long at the same W/L bring it to 0.32 mV/V there. In the finished core
+   the amplifier's input moves 0.17 to 0.48 mV/V over the corners and both span ends, from two
+   operating points 10 mV apart at each corner's supply, so 66.4 dB at ss_hot, x = +0.4, is the
+   least. Cascodes 8 um long gained only 0.3 dB more.
 
 Diode cut in its source
    A PMOS switch between VDD and XPD's source carries the diode's 100 to 190 uA, and its drop

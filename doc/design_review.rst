@@ -331,8 +331,8 @@ below come from that reading, and each is covered by a row of ``signoff/yelmir.t
        drive, 0.004 for 1 mV/V at the amplifier's input and 0.0004 for the 10 MOhm source
      - serious
      - The amplifier holds 66 dB of supply rejection at its own input, and the row is set at
-       0.005 x/V. The folded-cascode first stage gives 70 dB at ff_hot, its worst corner, on
-       the schematic
+       0.005 x/V. The folded-cascode first stage gives 66.4 dB or more over the corners and
+       span ends on the schematic, the least at ss_hot, x = +0.4
      - ``psrr_1khz``
    * - The supply-rejection rows read IOUT with reset closed, while the user reads OUT, which
        moves 4.4 to 8.5 mV/V through the reset switch's charge
