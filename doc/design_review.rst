@@ -188,9 +188,12 @@ column names what covers it now.
      - ``output_noise``
    * - OUT's level moves with the supply through the reset switch's charge, 4 to 8 mV/V
      - minor
-     - Stated in the datasheet. The channel run against supply gives +4.4 mV/V at x = -0.2 to
-       +8.5 mV/V at x = +0.4 at tt
-     - the datasheet's run of the channel against supply
+     - The reset is three switches. XMC shorts Cf with no current through it, XMS leads IOUT to
+       OUT, and XMJ joins SUM to Cf's plate during the integration and takes up the others'
+       charge. The switch's resistance carrying IOUT was a second path, as large as the
+       charge, which a dummy alone does not cut. The design notes (OUT's supply path) give the
+       figures
+     - ``out_supply`` at every corner
    * - EN rising draws an inrush of about 8 mA for 3 ns
      - minor
      - The 20 us discard after EN rises already covers the data. The startup bench now prints
