@@ -126,3 +126,35 @@ def test_read_run_needs_the_output(tmp_path):
     write_wrdata(tmp_path / "margins_00.data", ["a"], [[margins.END_OF_INTEGRATION, 1.0]])
     with pytest.raises(margins.MarginError):
         margins.read_run(tmp_path)
+
+
+# deck includes
+
+def split_netlist(folder):
+    text = (CASES / "margins_netlist.spice").read_text()
+    top, rest = text.split(".ends yelmir\n")
+    (folder / "top.spice").write_text(top + ".ends yelmir\n")
+    (folder / "cells.spice").write_text(rest)
+    return [folder / "top.spice", folder / "cells.spice"]
+
+
+def test_deck_includes_the_levels_above_the_listed_cells(tmp_path):
+    paths = split_netlist(tmp_path)
+    cells = margins.read_cells(paths)
+    includes = margins.deck_includes(cells, margins.defining_files(paths), [tmp_path / "cells.spice"])
+    assert includes == [tmp_path / "top.spice"]
+
+
+def test_project_deck_includes_the_top_and_the_integrator():
+    netlists = sorted(margins.ROOT.glob(margins.NETLISTS))
+    includes = margins.deck_includes(margins.read_cells(netlists), margins.defining_files(netlists),
+                                     margins.listed_schematics(margins.ROOT / margins.CONFIG))
+    assert sorted(path.name for path in includes) == ["yelmir.spice", "yelmir_integrator.spice"]
+
+
+def test_subcircuit_defined_nowhere_fails(tmp_path):
+    paths = split_netlist(tmp_path)
+    paths[1].unlink()
+    cells = margins.read_cells(paths[:1])
+    with pytest.raises(margins.MarginError, match="cell"):
+        margins.deck_includes(cells, margins.defining_files(paths[:1]), [])

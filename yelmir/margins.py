@@ -81,6 +81,53 @@ def read_cells(paths):
     return cells
 
 
+def defining_files(paths):
+    """The file of every subcircuit that the netlists define."""
+    found = {}
+    for path in paths:
+        for line in logical_lines(Path(path).read_text()):
+            words = line.split()
+            if words[0] == ".subckt":
+                found[words[1]] = Path(path)
+    return found
+
+
+def deck_includes(cells, files, listed, top=TOP):
+    """The netlists that a deck must include itself: every file under the top that signoff does not add.
+
+    signoff brings the schematics of the cells that the configuration lists, so the deck includes
+    the levels above them, as the benches do.
+    """
+    listed = {Path(path).resolve() for path in listed}
+    reached = []
+
+    def walk(name):
+        if name in reached:
+            return
+        if name not in cells or name not in files:
+            raise MarginError(f"no netlist defines subcircuit {name}")
+        reached.append(name)
+        for _, _, model in cells[name].instances:
+            if not model.startswith("sky130_fd_pr__"):
+                walk(model)
+
+    walk(top)
+    includes = []
+    for name in reached:
+        path = files[name]
+        if path.resolve() not in listed and path not in includes:
+            includes.append(path)
+    return includes
+
+
+def listed_schematics(config):
+    paths = []
+    for cell in tomllib.loads(Path(config).read_text()).get("cell", []):
+        schematic = cell.get("schematic", [])
+        paths += [ROOT / path for path in ([schematic] if isinstance(schematic, str) else schematic)]
+    return paths
+
+
 def flatten(cells, top=TOP):
     """Every kit transistor under top, with its nets named from the top."""
     if top not in cells:
@@ -173,11 +220,11 @@ def chunks(items, size):
     return [items[start:start + size] for start in range(0, len(items), size)]
 
 
-def write_deck(path, devices):
+def write_deck(path, devices, includes):
     vectors = ["v(out)"] + [vector(d, q) for d in devices for q in ("vds", "vdsat")]
-    lines = [
-        "* yelmir saturation margins at the end of the first integration",
-        ".include ../../ip/yelmir.spice",
+    lines = ["* yelmir saturation margins at the end of the first integration"]
+    lines += [f".include ../../{Path(include).resolve().relative_to(ROOT)}" for include in includes]
+    lines += [
         ".include ../../benches/fixture.spice",
         "",
         ".option method=gear",
@@ -354,12 +401,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        cells = read_cells(sorted(ROOT.glob(NETLISTS)))
+        netlists = sorted(ROOT.glob(NETLISTS))
+        cells = read_cells(netlists)
         devices = signal_path(flatten(cells))
         grouped = groups(devices)
+        includes = deck_includes(cells, defining_files(netlists), listed_schematics(ROOT / CONFIG))
         work = ROOT / WORK
         work.mkdir(parents=True, exist_ok=True)
-        write_deck(work / "margins.sp", devices)
+        write_deck(work / "margins.sp", devices, includes)
         write_config(work / "margins.toml", f"{WORK}/margins.sp")
 
         corner_names = [args.corner] if args.corner else corners()
