@@ -16,3 +16,20 @@ def test_written_tables_read_back():
     text = records.table("spec", {"name": "phase_margin", "min": 50, "at": {"x": [-0.2, 0.4]}, "about": 'a "quoted" word'})
     row = tomllib.loads(text)["spec"][0]
     assert row == {"name": "phase_margin", "min": 50, "at": {"x": [-0.2, 0.4]}, "about": 'a "quoted" word'}
+
+
+def test_netlist_sentence_follows_the_drawn_cells():
+    cells = [{"name": "yelmir_core", "layout": "core.gds"}, {"name": "yelmir_ota", "layout": "ota.gds"}]
+    sentence = records.netlist_sentence(cells)
+    assert "yelmir_core and yelmir_ota as Magic extracts them" in sentence
+    assert "schematic" not in sentence
+    sentence = records.netlist_sentence(cells[:1] + [{"name": "yelmir_ota"}])
+    assert "yelmir_core as Magic extracts it" in sentence
+    assert "yelmir_ota as its schematic" in sentence
+
+
+def test_project_cells_are_all_drawn():
+    sentence = records.netlist_sentence(records.project_cells())
+    for name in ("yelmir_core", "yelmir_ota", "yelmir_reset_switch"):
+        assert name in sentence
+    assert "schematic" not in sentence
