@@ -33,3 +33,10 @@ def test_project_cells_are_all_drawn():
     for name in ("yelmir_core", "yelmir_ota", "yelmir_reset_switch"):
         assert name in sentence
     assert "schematic" not in sentence
+
+
+def test_wire_configuration_extracts_drawn_cells_with_resistance(tmp_path):
+    config = tomllib.loads(records.write_wire_config(tmp_path).read_text())
+    assert config["patience"] >= 3
+    assert [cell.get("parasitics") for cell in config["cell"]] == ["rc"] * len(config["cell"])
+    assert [bench["name"] for bench in config["bench"]] == ["linearity"]

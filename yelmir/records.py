@@ -32,6 +32,7 @@ CROSSING_ROWS = [
 STRETCH_NONLINEARITY = 0.05
 SAMPLES = 200
 WIRE_CORNERS = ["tt", "ss_cold", "ff_hot"]
+WIRE_PATIENCE = 3
 LIMITS = ROOT / "signoff" / "yelmir.limits.toml"
 
 
@@ -234,7 +235,9 @@ def write_wire_config(folder):
     """A scratch configuration whose drawn cells are extracted with wire resistance."""
     project = tomllib.loads(CONFIG.read_text())
     limits = tomllib.loads(LIMITS.read_text())
-    text = 'kind = "models"\nkit = "sky130"\n\n[models]\nno_liberty = "linearity with wire resistance"\n\n'
+    # With wire resistance every point of the sweep needs gmin stepping, and a run at ss_cold
+    # takes about 50 minutes, past signoff's 30-minute time-out.
+    text = f'kind = "models"\nkit = "sky130"\npatience = {WIRE_PATIENCE}\n\n[models]\nno_liberty = "linearity with wire resistance"\n\n'
     text += "[spice]\n" + "".join(f"{key} = {toml_value(value)}\n" for key, value in project["spice"].items()) + "\n"
     for corner in limits["corner"]:
         text += table("corner", corner) + "\n"
