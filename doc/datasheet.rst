@@ -37,25 +37,35 @@ How it works
 
 The block has two cells, and both are drawn. ``yelmir_core`` holds the bias, both arms, the
 amplifier, the two copies and the subtraction mirror. ``yelmir_integrator`` holds the
-folded-cascode OTA, the 15 pF MIM integration capacitor and three NMOS reset switches. Inside the OTA a 30 pF MIM capacitor from its output to VSS sets the bandwidth. It
-belongs to the integrator and is always there, so it is not a load that the user connects and
-it takes nothing from the 2 pF that OUT may drive. The amplifier senses both arm nodes through
-Kelvin pins that carry no current, so lead and trace drops in the force paths stay out of the
-balance.
+folded-cascode OTA, the 15 pF MIM integration capacitor and three NMOS reset switches. Inside
+the OTA a 30 pF MIM capacitor from its output to VSS sets the bandwidth. It belongs to the
+integrator and is always there, so it is not a load that the user connects and it takes
+nothing from the 2 pF that OUT may drive. The amplifier senses both arm nodes through Kelvin
+pins that carry no current, so lead and trace drops in the force paths stay out of the balance.
+
+The equipotential amplifier is a folded cascode, a PMOS input pair folded into NMOS cascodes
+under a cascoded PMOS mirror, followed by an NMOS stage that sinks its current into a PMOS
+diode on GREF. Mref and Mref/10 mirror that diode, so GREF sits one gate-source voltage below
+VDD at every frequency and supply ripple leaves Mref's current alone. A 162 pF MIM capacitor
+with a nulling resistor from the first stage's output to VSS sets the loop's dominant pole.
+While EN is low a replica of the output stage holds that node near its working level, so the
+loop starts without slewing the capacitor. A small amplifier on the gate of the Mref/10
+cascode holds the copy's drain at the Mref units' own drain voltage at every supply.
 
 While RST is high one switch shorts the integration capacitor, a second leads IOUT from SUM to
-OUT, and the OTA holds both near VCM. When RST falls, a third switch joins SUM to the
-capacitor, IOUT flows onto it and OUT falls by about IOUT times 2 us over
-15 pF, from 1.17 V at x = -0.2 to 0.38 V at x = +0.4 at the typical corner (the channel row at
-tt in the results table's run). OUT is sampled at the end of the low half of RST.
+OUT, and the OTA holds both near VCM. When RST falls, a third switch joins SUM to the capacitor,
+IOUT flows onto it and OUT falls by about IOUT times 2 us over 15 pF, from 1.16 V at x = -0.2 to
+0.38 V at x = +0.4 at the typical corner (``make channel``). OUT is sampled at the end of the
+low half of RST.
 
 .. figure:: layout.png
    :width: 50 %
 
-   The macro, 402.9 um by 963.4 um. The core is on the left, with its NMOS rows at the bottom,
-   the PMOS bias row, the arm cascodes under the 88 pF Miller capacitor and the common-centroid
-   array of the 34 matched PMOS units at the top. The integrator stands to the right of the
-   core's lower rows, and the pins lie along the bottom edge (``make plots``).
+   The macro, 411.0 um by 1056.3 um. The core is on the left, with its NMOS rows at the
+   bottom, the amplifier's input pair and the PMOS bias rows above them under the amplifier's
+   162 pF capacitor, then the arm cascodes and the common-centroid array of the 34 matched
+   PMOS units at the top. The integrator stands to the right of the core's lower rows, and the
+   pins lie along the bottom edge (``make plots``).
 
 Pins
 ----
@@ -226,14 +236,15 @@ Timing of RST and EN
        14.1 us at the worst corner (the startup row), so conversions whose integration starts
        less than 20 us after the edge are discarded
 
-With EN low the arms, the copies and the integrator are off, OUT is not driven, and only the
-input diode keeps drawing current from the chip's reference.
+With EN low the arms, the copies and the integrator are off and OUT is not driven. The input
+diode keeps drawing current from the chip's reference, and a replica of the amplifier's output
+stage, mirrored from it, holds the first stage's output near its working level.
 
 Transfer
 --------
 
-At the end of an integration OUT is, to within 0.035 % of span at every corner (the model row
-below),
+At the end of an integration OUT is, to within 0.031 % of span at every corner (the model
+bench's agreement with the transistors in a ``make model-records`` run),
 
 ::
 
@@ -242,19 +253,19 @@ below),
 
 with Vreset the OTA's level with reset closed, Vopen the step of the switches' charge when reset
 opens, T = 1.9985 us, Cf the integration capacitance, Csum SUM's own capacitance, and dVsum how
-far SUM moves between the reset and the sample, about 1.08 mV per uA at the typical corner.
+far SUM moves between the reset and the sample, about 1.05 mV per uA at the typical corner.
 The model bench fits the core's terms on the core alone with reset closed, and the
 integrator's on the integrator alone, driven by an ideal current into SUM with integrations of
 1 and 3 us. The channel's 2 us integration is then a prediction, so the model row checks the
 model's form and not only its fit. ``results/model_parameters.rst`` lists every parameter at
 the five corners, as the model bench fitted them in a ``make model-records`` run. At the
-typical corner G is 10.012 uA, I0 is -1.6 nA, Cf is 15.01 pF and Vopen is 3.93 mV, so the span
-at OUT is 790.9 mV. Cf follows the MIM corner, and the span runs from 702 mV (capacitors high)
-to 902 mV (capacitors low).
+typical corner G is 10.010 uA, I0 is -1.7 nA, Cf is 15.02 pF and Vopen is 1.19 mV, so the span
+at OUT is 789.4 mV (``results/model_transfer.rst``). Cf follows the MIM corner, and the span
+runs from 700 mV (capacitors high) to 896 mV (capacitors low).
 
-The whole macro as Magic extracts it reads a span of 782.9 mV at tt (channel bench of
-``signoff run signoff/yelmir_macro.toml``), and the difference from the leaves is an extraction
-artefact. Magic's SKY130 technology keeps capm on a plane of its own, so it never lets the capm
+The whole macro as Magic extracts it reads a span of 781.1 mV at tt (``signoff sim
+signoff/yelmir_macro.toml channel --corner tt``), and most of the difference from the leaves is
+an extraction artefact. Magic's SKY130 technology keeps capm on a plane of its own, so it never lets the capm
 plate shield the met4 that contacts a Cf unit's top plate from the unit's met3 bottom plate,
 and it counts the two metals as a plate capacitor although the kit's MIM device already holds
 that capacitance. With a full met4 sheet over each unit the extraction put 667 fF across Cf,
@@ -267,18 +278,18 @@ and the macro read 757 mV. The double count was
 
 so only about 44 fF is real, 19 fF in the gaps and the border of the array and 25 fF of
 fringe. The met4 over every MIM array is now drawn as 0.4 um strips over via3 rows about 9 um
-apart, joined by one bar, and the extraction puts 158 fF across Cf. The span scales as 1/Cf, so
-with Cf = 15.01 pF at tt
+apart, joined by one bar, and the extraction of the same run puts 159 fF across Cf. The span
+scales as 1/Cf, so with Cf = 15.02 pF at tt
 
 ::
 
-    782.9 mV x (15.01 + 0.158) / (15.01 + 0.044) = 788.8 mV
+    781.1 mV x (15.02 + 0.159) / (15.02 + 0.044) = 787.1 mV
 
-and the whole macro's span at tt is about 789 mV, against 790.7 mV on the extracted leaves
-(channel bench at tt, ``make channel``). The macro's row judges the line through
-the four outputs, not the span, and a calibrated system sees only the gain. A system that calibrates gain and offset at the two ends of the
-span reads x back at 0 and +0.2 to within 0.03 % of the span of x at every corner
-(``results/model_calibration.rst``, on the model and on the transistors).
+and the whole macro's span at tt is about 787 mV, against 789.1 mV on the extracted leaves
+(``make channel``). The macro's row judges the line through the four outputs, not the span, and
+a calibrated system sees only the gain. A system that calibrates gain and offset at the two ends
+of the span reads x back at 0 and +0.2 to within 0.015 % of the span of x on the transistors
+and 0.043 % on the model at every corner (``results/model_calibration.rst``).
 
 Results
 -------
@@ -288,12 +299,18 @@ Results
 The Netlist column gives what each row ran on. A drawn cell is Magic's extraction of its
 layout with capacitance only, and any other cell is its schematic.
 
-Each configuration's planted faults are caught by its own ``signoff run``, all in the run
-above. A Miller capacitor wired past its nulling resistor fails the phase margin row (18.8 deg
-at ss_cold), and a Mref/10 copy drawn 1 um short fails the gain error row (6.3 % at 3 sigma),
-both in ``signoff/yelmir.toml``. A Miller capacitor drawn with its plates exchanged fails LVS in
-``signoff/yelmir_core.toml``, and the OTA's 30 pF load strapped with its plates exchanged, which
-shorts OUT to VSS, fails LVS in ``signoff/yelmir_integrator.toml``.
+Each configuration's planted faults are caught by its own ``signoff run``. In
+``signoff/yelmir.toml`` the amplifier's first-stage capacitor wired past its nulling resistor
+fails the phase margin row, a Mref/10 copy drawn 1 um short fails the gain error row, and the
+first-stage capacitor returned to VDD in place of VSS, which lets the output stage's gate follow
+the supply, fails the psrr_100khz row. The first-stage capacitor drawn with its plates exchanged
+fails LVS in ``signoff/yelmir_core.toml``, and the OTA's 30 pF load strapped with its plates
+exchanged, which shorts OUT to VSS, fails LVS in ``signoff/yelmir_integrator.toml``.
+
+The results table above comes from the run that its first line names, which came before the
+amplifier was redesigned for supply rejection, so its figures are the old core's and it holds
+no psrr or out_supply row. The electrical characteristics and every other figure of this
+datasheet come from runs on the redesigned core, each named where it is given.
 
 Main curves
 -----------
@@ -337,27 +354,27 @@ three parts: the core's current noise weighted by the integration's sinc and ref
 the integrator's own noise while the integration runs, and the noise held on OUT when reset
 opens. OUT is sampled, so noise above the 250 kHz clock folds into the sample, and the
 ``output_noise`` row counts the core's part from 10 Hz to 30 MHz, past the equipotential loop's
-peak near 0.63 MHz. At ss_hot and x = +0.4 the three parts are 159, 28 and 30 uV against a
-span of 703 mV, 72.64 dB (``signoff run signoff/yelmir.toml``, the results table's run). The
+peak near 0.6 to 0.8 MHz. At ss_hot and x = +0.4 the three parts are 164, 29 and 31 uV against
+a span of 699 mV, 72.31 dB (the characteristics run of ``make datasheet``). The
 specification's own noise row keeps its band of 10 Hz to 250 kHz, where the core alone gives
-73.97 dB. The model counts the core over that band too, and gives 141.4, 28.3 and 30.3 uV
-there, 73.58 dB (``results/model_noise.rst``).
+73.54 dB in the same run. The model counts the core over that band too, and gives 149.5, 28.8
+and 30.7 uV there, 73.07 dB (``results/model_noise.rst``).
 
 We define the dynamic range as the span at OUT over the rms noise of the mean of N = 16
 consecutive conversions, 64 us of data at 15.6 kS/s, counting the 1/f terms from 10 Hz and the
 white terms over their whole band. White noise falls by 3 dB with each doubling of N, while the
-1/f noise of the core's current, with a corner near 1 kHz, does not fall once the averaging's
+1/f noise of the core's current, with a corner near 1.5 kHz, does not fall once the averaging's
 band reaches that corner. At the typical corner a doubling of N gains 2.8 dB from N = 1, 2.1 dB
 from N = 8 and only 1.1 dB from N = 64, so the doubling to N = 16 is the last that still gains
-2 dB. The model gives 83.17 dB at ss_hot and ff_hot and up to 84.19 dB at the cold corners,
-above the stretch row's 80 dB.
+2 dB. The model gives 82.24 dB at ff_hot, 82.38 dB at ss_hot and up to 83.33 dB at the cold
+corners, above the stretch row's 80 dB.
 
 The 1/f integral starts at 10 Hz, the lower edge of the specification's noise band. Noise
 slower than that moves many consecutive readings together, so we count it as drift, which the
 system's calibration against the reference resistor and a known point takes out along with the
 offset. A system that calibrates less often sees more of it. With the 1/f terms counted from
-1 Hz the dynamic range at N = 16 falls to 82.30 to 82.82 dB over the corners, and from 0.1 Hz
-to 81.17 to 81.34 dB. Every dynamic range figure in this section comes from the
+1 Hz the dynamic range at N = 16 falls to 81.64 to 82.21 dB over the corners, and from 0.1 Hz
+to 80.65 to 81.16 dB. Every dynamic range figure in this section comes from the
 ``make model-records`` run in ``results/model_noise.rst``.
 
 Application information
@@ -378,19 +395,62 @@ reference resistor sets the gain, so its tolerance and drift go straight into th
 Supply and decoupling
 ~~~~~~~~~~~~~~~~~~~~~
 
-VDD must be quiet, because the block rejects supply ripple poorly. Mref's gate is held against
-VSS by the amplifier's NMOS output stage while Mref's source is VDD, so ripple reaches Mref's
-gate-source voltage and only the equipotential loop's gain removes it. Referred to x, one volt
-of ripple moves IOUT by 0.024 at 1 kHz, 2.3 at 100 kHz and 9.5 at 1 MHz at tt, and by up to
-0.034, 2.7 and 12 over the corners (the supply rejection rows of the electrical
-characteristics). Worked by hand from those figures, the ripple must stay under about 5 mV at
-1 kHz and 60 uV at 100 kHz at tt, and under 4 mV and 50 uV at the worst corner, to keep one
-conversion within its own noise (about 0.00013 in x at tt), so VDD should come from a quiet
-regulator of its own. Ripple at 500 kHz and its multiples is removed by the 2 us integration,
-but ripple locked to the 250 kHz clock stays in OUT. The switch that joins SUM to the
-integration capacitor has its gate at VDD during the integration, so a step on VDD within an
-integration also reaches OUT through its channel: 10 mV moves OUT at the sample by about
-89 uV at tt (design notes, OUT's supply path).
+Every current of the core is set by a PMOS gate held against VDD, Mref's gate GREF included, so
+supply ripple reaches the output current only through what the equipotential loop and the
+cascodes leave of it. Referred to x, one volt of ripple on VDD moves IOUT by 0.0018 at 1 kHz,
+0.033 at 100 kHz and 0.11 at 1 MHz at tt, and by up to 0.0030, 0.041 and 0.23 over the five
+corners (the supply rejection rows of the electrical characteristics, reset closed, the worse
+span end, which is x = +0.4). The figure rises with frequency as the loop's gain falls.
+
+These figures hold with the benches' reference current, a source of 100 uA with 10 MOhm and
+1 pF from IREF to VSS. IREF sits at a fixed drop below VDD, so ripple on VDD drives a current
+into that 1 pF, 6.3 uA per volt at 1 MHz, which the excitation mirror carries into Is and IOUT
+as if it were Iref. That is a floor of about 0.06 in x per volt at 1 MHz, rising 20 dB a decade
+(worked by hand), set by the source and not by the block. In the benches its phase lies partly
+against the block's own response, so a source with less capacitance does not lower the 1 MHz
+figure but raises it. With 1 fF in place of the 1 pF the 1 MHz figure is 0.16 at tt and
+0.13 to 0.29 over the five corners, the largest at ss_cold, while 1 kHz moves by under 0.0001
+and 100 kHz by 0.004 or less (a scratch copy of the psrr bench, ``signoff sim
+build/scratch/psrr_iref.toml psrr_iref_1f --corner CORNER`` at the five corners). The source's
+part, the difference of the two runs, is 0.03 to 0.06 in x per volt at 1 MHz. A chip's own
+reference brings its own capacitance on IREF, so its 1 MHz figure depends on that
+capacitance and its phase, and lies near the 1 fF case when the capacitance is well under
+1 pF. The 10 MOhm adds 0.1 uA per volt at low frequency, a gain change
+of 0.1 % per volt, about 0.0004 in x per volt at x = +0.4.
+
+The table gives the amplitude of a sine ripple on VDD that moves IOUT by as much as the rms
+noise of one conversion, 0.00013 in x at tt and 0.00015 at ss_hot (span over noise at OUT in
+the characteristics run). It is worked by hand from the two figures at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple frequency
+     - Amplitude at tt, 1 pF source
+     - Least over the corners, 1 pF source
+     - Least over the corners, 1 fF source
+   * - 1 kHz
+     - 73 mV
+     - 43 mV, ss_cold
+     - 43 mV, ss_cold
+   * - 100 kHz
+     - 4.1 mV
+     - 3.5 mV, ss_hot
+     - 3.6 mV, ss_hot
+   * - 1 MHz
+     - 1.2 mV
+     - 0.56 mV, ss_cold
+     - 0.44 mV, ss_cold
+
+The 2 us integration averages ripple above about 100 kHz and removes ripple at 500 kHz and
+its multiples, but ripple locked to the 250 kHz clock stays in OUT at up to 0.64 of its effect
+on IOUT (worked by hand). VDD should therefore come from a regulator of its own, or be
+decoupled so that ripple stays under the least amplitudes of the table, about 40 mV at 1 kHz,
+3 mV at 100 kHz and 0.4 mV at 1 MHz.
+
+The switch that joins SUM to the integration capacitor has its gate at VDD during the
+integration, so a step on VDD within an integration also reaches OUT through its channel:
+10 mV moves OUT at the sample by about 89 uV at tt (design notes, OUT's supply path).
 
 When EN rises the block draws an inrush from VDD of 5.4 mA peak at tt, about 4 ns wide, and
 27 pC above the EN-low current in the first 20 ns (startup bench at tt, x = +0.4,
@@ -413,7 +473,7 @@ fixed against RST's rising edge. A shift in it is a gain error, and its jitter a
 0.27 mV rms per ns rms.
 
 The ADC must accept 0.27 to 1.23 V, the integrator's output range. At the typical corner OUT
-ends at 0.377 V for x = +0.4 and 1.168 V for x = -0.2 (channel row at tt). At 125 C and 1.62 V
+ends at 0.375 V for x = +0.4 and 1.164 V for x = -0.2 (``make channel``). At 125 C and 1.62 V
 with the low MIM corner it reaches 0.307 to 1.202 V (``channel_hot_cap_low`` row), outside the
 0.37 to 1.17 V that the typical corner suggests, so the ADC's range must be set by the wider
 window.
@@ -503,14 +563,13 @@ Temperature
 ~~~~~~~~~~~
 
 The core's gain and offset hardly move with die temperature, but the channel's span at OUT
-follows the integrator, through the charge that SUM's step takes from the integral, and its
-mid-scale level follows the reset level and the switches' charge. A system that calibrates once
-sees both. At tt the span falls from 791.9 mV at -40 C to 788.6 mV at 125 C, 0.4 %, and the
-mid-scale level rises from 0.7720 to 0.7729 V (``channel`` bench at -40, 27, 85 and 125 C,
-``make datasheet``), while the core's gain error stays within +0.148 to +0.154 % and its offset
-within -0.00029 to -0.00002 (``linearity`` bench at five temperatures). The span's drift is
-about 25 ppm/K, so a transmitter that needs better than that over temperature calibrates the
-channel, not the core alone.
+follows the integrator, through the charge that SUM's step takes from the integral. A system
+that calibrates once sees it. At tt the span falls from 790.3 mV at -40 C to 787.1 mV at 125 C,
+0.4 %, and the mid-scale level stays within 0.7699 to 0.7700 V (``channel`` bench at -40, 27,
+85 and 125 C, ``make datasheet``), while the core's gain error stays within +0.080 to
++0.141 % and its offset within -0.00042 to +0.00016 (``linearity`` bench at five
+temperatures). The span's drift is about 25 ppm/K, so a transmitter that needs better than
+that over temperature calibrates the channel, not the core alone.
 
 .. figure:: plots/temperature.png
 
@@ -532,37 +591,39 @@ review (Review of the macro).
    * - Case
      - Behaviour
    * - Sensor open (1 GOhm)
-     - SENSE rises and REF follows it. IOUT reaches 36.9 uA with reset closed, OUT clips at the
-       low rail, and the supply carries 0.82 mA
+     - SENSE rises and REF follows it as far as Mref can drive it. IOUT reaches 25.5 uA with
+       reset closed, OUT clips at the low rail, and the supply carries 2.07 mA
    * - Sensor shorted (1 mOhm)
      - REF falls to 0 V and Mref turns off, so IOUT is -10.0 uA, OUT clips at 1.78 V, and the
-       supply carries 0.56 mA
+       supply carries 0.54 mA
    * - x beyond the span
-     - IOUT stays within 1 % of span of its line from x = -0.9, the sweep's end, to +1.69, and
-       clips at 36.6 uA above about x = +2.2 (``sensor_faults`` sweep). OUT covers 0.27 to
+     - IOUT stays within 1 % of span of its line from x = -0.9, the sweep's end, to +2.16, and
+       clips at 22.4 uA above about x = +2.2 (``sensor_faults`` sweep). OUT covers 0.27 to
        1.23 V, which at the typical corner is x from -0.25 to +0.48, worked out from the
        model's tt parameters in ``results/model_parameters.rst``. Beyond that OUT clips, at
        1.56 V for x = -0.5 and at the low rail for x = +1.0, and it starts again from VCM at
        the next reset
    * - EN low
-     - The supply carries 120 uA, the input diode's 100 uA and its bias
+     - The supply carries 132 uA, the input diode's 100 uA, the 10 uA of the replica that
+       presets the amplifier, and their bias
    * - IOUT and SUM not joined
      - At x = +0.4 OUT stays at 0.896 to 0.908 V, which reads as mid-scale (x near 0). IOUT
        rises to 1.62 V, and nothing is harmed (design review, Review of the macro)
    * - Supply ripple
-     - Referred to x, a volt of ripple on VDD moves the output current by 0.024 at 1 kHz
-       (-32 dB), and the figure rises by 20 dB a decade to 6.5 to 9.5 per volt near 1 MHz
+     - Referred to x, a volt of ripple on VDD moves the output current by 0.0018 at 1 kHz
+       (-55 dB), 0.033 at 100 kHz (-30 dB) and 0.11 at 1 MHz (-19 dB) at x = +0.4, and by
+       0.00032, 0.024 and 0.057 at x = -0.2 (Supply and decoupling)
 
 Layout and pins
 ---------------
 
-Yelmir is delivered as one hard macro, top cell ``yelmir``, 402.9 um wide and 963.4 um tall
-(0.388 mm², the figure ``yelmir.area_um2`` of ``signoff run signoff/yelmir_macro.toml``).
-The core takes the left side. The integrator stands beside the core's lower rows, under the
-overhang of the matched unit array, with its bottom level with the core's. Below both cells a
-48 um channel of met2 tracks joins VDD, VSS, EN and IBIAS between them and brings every port to
-its pin. IBIAS has no pin. ``make layout`` writes the GDS to ``build/gds/yelmir.gds`` and
-the LEF to ``build/lef/yelmir.lef`` (CLASS BLOCK, ORIGIN 0 0).
+Yelmir is delivered as one hard macro, top cell ``yelmir``, 411.0 um wide and 1056.3 um tall
+(0.434 mm², the SIZE of the LEF that ``make layout`` writes). The core, 377 um by 1008 um, takes
+the left side. The integrator, 98.9 um by 533.7 um, stands at the right beside the core's lower
+rows, under the overhang of its upper rows, with its bottom level with the core's. Below both
+cells a 48 um channel of met2 tracks joins VDD, VSS, EN and IBIAS between them and brings every
+port to its pin. IBIAS has no pin. ``make layout`` writes the GDS to ``build/gds/yelmir.gds``
+and the LEF to ``build/lef/yelmir.lef`` (CLASS BLOCK, ORIGIN 0 0).
 
 Every pin is a met3 rectangle on the bottom edge, drawn from y = 0 up to its track and labelled
 over its whole area, so the LEF holds one PIN rectangle for each of the 13 ports. The sensor and
@@ -575,19 +636,19 @@ chip wire can join a pin anywhere along that length.
 =======  ======  =====  ==========  ================  =============
 Pin      Edge    Layer  Width (um)  Centre x, y (um)  Runs in (um)
 =======  ======  =====  ==========  ================  =============
-IREF     bottom  met3   2.0         15.10, 0          43
-SENSE    bottom  met3   2.0         29.50, 0          41
-SENSE_K  bottom  met3   2.0         35.50, 0          39
-REF      bottom  met3   2.0         41.50, 0          37
-REF_K    bottom  met3   2.0         47.50, 0          35
-VSS      bottom  met3   10.0        57.50, 0          33
-VDD      bottom  met3   10.0        71.50, 0          26
-EN       bottom  met3   2.0         81.50, 0          19
-IOUT     bottom  met3   2.0         305.00, 0         17
-SUM      bottom  met3   2.0         311.00, 0         15
-VCM      bottom  met3   2.0         317.00, 0         13
-OUT      bottom  met3   2.0         323.00, 0         11
-RST      bottom  met3   2.0         329.00, 0         9
+IREF     bottom  met3   2.0         17.50, 0          43
+SENSE    bottom  met3   2.0         27.10, 0          41
+SENSE_K  bottom  met3   2.0         33.10, 0          39
+REF      bottom  met3   2.0         39.10, 0          37
+REF_K    bottom  met3   2.0         45.10, 0          35
+VSS      bottom  met3   10.0        55.10, 0          33
+VDD      bottom  met3   10.0        81.90, 0          26
+EN       bottom  met3   2.0         91.90, 0          19
+IOUT     bottom  met3   2.0         313.10, 0         17
+SUM      bottom  met3   2.0         319.10, 0         15
+VCM      bottom  met3   2.0         325.10, 0         13
+OUT      bottom  met3   2.0         331.10, 0         11
+RST      bottom  met3   2.0         337.10, 0         9
 =======  ======  =====  ==========  ================  =============
 
 The LEF gives every pin a direction and a use. VDD is INOUT POWER, VSS is INOUT GROUND, RST
@@ -599,14 +660,14 @@ ring.
 Power straps
 ~~~~~~~~~~~~
 
-Besides their edge pins, VDD and VSS each have a met4 strap 20 um tall across the whole width
-of the macro near its top edge, VSS from y = 905.4 to 925.4 um and VDD from 929.4 to 949.4 um.
-They lie over the unit array's met3 VDD sheet, clear of the macro's own met4, which ends at
-y = 703 um, and far from SUM and the Cf array. Each strap lands by via3 only on the core's own
+Besides their edge pins, VDD and VSS each have a met4 strap 20 um tall across the whole width of
+the macro near its top edge, VSS from y = 998.3 to 1018.3 um and VDD from 1022.3 to 1042.3 um.
+They lie over the unit array's met3 VDD sheet, clear of the macro's own met4, which ends at y =
+580.6 um, and far from SUM and the Cf array. Each strap lands by via3 only on the core's own
 column of its net. In the LEF they are further PORTs of the VDD and VSS pins, and the chip's
-power grid joins them with met5 stripes laid along each strap, with via4 down onto it. The
-chip bench of ``signoff/yelmir_macro.toml`` does exactly this with pdngen (6 um met5 stripes
-centred on the straps) and finds both supplies joined (row ``chip_power``).
+power grid joins them with met5 stripes laid along each strap, with via4 down onto it. The chip
+bench of ``signoff/yelmir_macro.toml`` does exactly this with pdngen (6 um met5 stripes centred
+on the straps) and finds both supplies joined (row ``chip_power``).
 
 Fed from the straps alone, the macro's VSS current runs down the core's 3 um met3 VSS column on
 the left, about 14 Ohm end to end by its sheet resistance (293 squares at 47 mOhm), so the
@@ -655,10 +716,12 @@ What was not run
 ----------------
 
 - ``signoff run`` extracts every drawn cell with capacitance only. Wire resistance was checked
-  with ``make wires`` at three corners for the linearity figures alone, and once on the whole
-  macro for the channel at tt (0.0063 % against 0.0068 % with capacitance only, a scratch
-  copy of ``signoff/yelmir_macro.toml`` with ``parasitics = "rc"`` run as ``signoff sim
-  build/macro_rc.toml channel --corner tt``, 20 minutes on one thread).
+  with ``make wires`` at three corners for the linearity figures alone, on the core before the
+  redesign (its run on the redesigned core did not finish), and once on the whole
+  macro for the channel at tt before the amplifier was redesigned (0.0063 % against 0.0068 %
+  with capacitance only, a scratch copy of ``signoff/yelmir_macro.toml`` with
+  ``parasitics = "rc"`` run as ``signoff sim build/macro_rc.toml channel --corner tt``,
+  20 minutes on one thread). That run was not repeated on the redesigned core.
 - Mismatch runs only at the typical corner, 30 samples in CI and 200 in ``make mismatch``.
 - The noise figures are ``.noise`` estimates, since ngspice's devices are silent in transient.
 - The special cases and the temperature sweeps were run at the typical process only. The

@@ -802,3 +802,59 @@ channel couples its gate, which sits at VDD during the integration, to SUM and P
 10 mV step on the integrator's VDD in the middle of an integration moves OUT at the sample
 by -89 uV at tt against -5 uV before, about 0.9 % of the step (development deck on the
 extracted cells). The output_noise row reads 72.61 dB at ss_hot before and after.
+
+Records after the supply-rejection redesign
+-------------------------------------------
+
+The records of ``make datasheet``, ``make margins``, ``make mismatch``, ``make crossings`` and
+``make model-records`` were made again on the redesigned core. ``make wires`` was started and
+had not finished when the work stopped, so its record is still the earlier core's. Two of their
+generators had not followed the integrator's split into drawn leaves, and the runs show three
+things that the rows at the five corners do not.
+
+Margins deck without the integrator
+   ``make margins`` wrote a deck that included ``ip/yelmir.spice`` alone. Since the integrator
+   became the parent of two listed leaves, every deck must include its netlist as well, and
+   ngspice stopped on the unknown subcircuit ``yelmir_integrator`` at every corner. The script
+   now includes each netlist above the cells that the configuration lists, found from the
+   netlists themselves, and fails when a subcircuit is defined nowhere.
+
+Records that named a schematic integrator
+   The crossing and wire records said that the integrator ran as its schematic, which stopped
+   being true when it was drawn. Both now say what their decks simulate from the cells of
+   ``signoff/yelmir.toml``.
+
+Nonlinearity at fs, 1.98 V and 125 C
+   The worst crossing of the core's nonlinearity is now 0.087 % at fs, 1.98 V, 125 C and high
+   passives, against 0.039 % at the worst crossing before the redesign, and the channel's line
+   error there is 0.047 % (``make crossings``). The residual is a smooth bow, deepest near
+   x = 0, and not a bend at one span end as a device leaving saturation would give. It holds
+   the 0.1 % limit and is over the 0.05 % stretch row, which the five corners keep (0.018 % at
+   ff_cold). Its cause has not been looked for.
+
+Nonlinearity over mismatch
+   Over 200 samples at tt the nonlinearity's mean is 0.016 % with a sigma of 0.011 %, against
+   0.016 % and 0.0047 % before (``make mismatch``). Mean plus 3 sigma is 0.049 %, and one
+   sample reaches 0.058 %, over the stretch row. The limit of 0.1 % holds. The stretch row is
+   judged without mismatch, so CI does not see the spread.
+
+The Iref source's capacitance at 1 MHz
+   The plan counted the bench's 1 pF on IREF as a floor of about 0.06 x/V at 1 MHz on top of
+   the block's own response. A scratch copy of the psrr bench with 1 fF in its place reads
+   0.16 x/V at 1 MHz at tt and 0.29 at ss_cold, against 0.11 and 0.23 with the 1 pF, so the
+   source's part lies partly against the block's own, and the psrr_1mhz row (at most 0.3)
+   keeps 3 % of margin at ss_cold without it. The datasheet gives both cases.
+
+Thin margins after the redesign
+   These rows and records hold, with the least room of the design. output_noise is 72.32 dB at
+   ss_hot against 72 (the fold sinks run at 1.2 times the pair's gm). psrr_100khz is
+   0.041 x/V at ss_hot against 0.05, and out_supply 0.0026 x/V at ss_cold against 0.003, nearly
+   all of it the core's current. Start-up is 13.5 us at ff_hot against 20, over the 10 us that
+   was aimed for: when EN rises, XN5's gate, held at VSS while EN is low, shares its charge
+   with X through the gate switch, X falls by about 0.4 V for some 100 ns and the loop then
+   settles at its slow hot crossing. At fs, 1.98 V, 125 C, high passives, x = -0.2, an
+   operating-point deck on the schematic gives the pair only 5 mV of saturation margin, with
+   the fold nodes at 0.32 V and the tail at 0.49 V, which may be behind the 0.087 %
+   nonlinearity of the crossing record there.
+   A smaller fold-sink current would lower both the sinks' saturation voltage and their noise,
+   and was not tried.
