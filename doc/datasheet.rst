@@ -168,7 +168,10 @@ states the voltages over which its models hold and gives no separate stress rati
 voltages are the limits below (SkyWater SKY130 PDK documentation, Device Details, sections "1.8V NMOS
 FET", "1.8V low-VT NMOS FET", "1.8V PMOS FET", "1.8V low-VT PMOS FET" and "MiM Capacitor",
 each under "Operating Voltages where SPICE models are valid"). Beyond them nothing is
-characterized, and the block must not be operated there even briefly.
+characterized, and the block must not be operated there even briefly. These ratings are those
+of the pins. Inside the block the kit's ranges fail briefly at each EN edge: junctions on the
+cascode gate lines and at the OTA's fold nodes are forward biased, and some FETs have more than
+1.95 V across them. This is not repaired.
 
 .. list-table::
    :header-rows: 1
@@ -591,8 +594,8 @@ review (Review of the macro).
    * - Case
      - Behaviour
    * - Sensor open (1 GOhm)
-     - SENSE rises and REF follows it as far as Mref can drive it. IOUT reaches 25.5 uA with
-       reset closed, OUT clips at the low rail, and the supply carries 2.07 mA
+     - SENSE rises and REF follows it as far as Mref can drive it. IOUT settles to its 22.4 uA
+       clip with reset closed, OUT clips at the low rail, and the supply carries 2.07 mA
    * - Sensor shorted (1 mOhm)
      - REF falls to 0 V and Mref turns off, so IOUT is -10.0 uA, OUT clips at 1.78 V, and the
        supply carries 0.54 mA
@@ -727,8 +730,7 @@ What was not run
 - The special cases and the temperature sweeps were run at the typical process only. The
   supply rejection was run at the five corners for the electrical characteristics, and its
   curve at tt.
-- Absolute maximum ratings are the kit's model ranges. No stress or overvoltage case was
-  simulated.
+- No overvoltage case at the pins was simulated.
 - OUT was simulated with a constant 2 pF load. A sampling capacitor switched onto OUT was not.
 - The chip bench places and routes the macro from its LEF and checks the router's DRC, the
   antenna rule and the keep-out. Its chip wires were not extracted or simulated with the

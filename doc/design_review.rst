@@ -315,6 +315,12 @@ the last column names what covers it.
        SYMMETRY X Y and a prBoundary outline at the LEF's SIZE
      - ``verilog/yelmir.v`` with its Yosys test, ``xschem/yelmir.sym`` with its xschem test
        (``tests/test_xschem.py``), SYMMETRY and prBoundary in ``tests/test_lef.py``
+   * - On the extracted macro at five corners, each EN edge briefly forward biases junctions on
+       the cascode gate lines and OTA fold nodes and puts over 1.95 V across some FETs; the
+       datasheet said otherwise
+     - minor
+     - Stated, not repaired
+     - datasheet
 
 Review of the supply-rejection plan
 -----------------------------------
